@@ -1,0 +1,47 @@
+* kick: steady gate amplitude after a kick, crystal at Q 1,000
+.param vdd=1.8
+.include cells/picxo_core.spice
+.include cells/picxo_top.spice
+.include benches/pins.inc
+xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
+.include benches/xtal_q1k.inc
+vdd vdd 0 {vdd}
+ihost vdd ibias 1u
+vtest tsrc 0 0
+xxtal xg 0 xtal_q1k
+* 1 pC into the gate, from a source of 1 Gohm
+ikick 0 xg pwl 0 0 1u 0 1.01u 20u 1.06u 20u 1.07u 0
+rkick xg 0 1g
+
+.save v(xg) v(amp) v(amp_ref) v(vdd)
+.control
+tran 2n 120u 0 2n
+meas tran xg_max max v(xg) from=110u to=120u
+meas tran xg_min min v(xg) from=110u to=120u
+meas tran xg_mean avg v(xg) from=110u to=120u
+meas tran pp_early pp v(xg) from=100u to=110u
+meas tran amp_mean avg v(amp) from=110u to=120u
+meas tran ref_mean avg v(amp_ref) from=110u to=120u
+meas tran amp_min min v(amp) from=20u to=120u
+meas tran ref_min min v(amp_ref) from=20u to=120u
+meas tran xg_low min v(xg) from=2u to=120u
+let vg_peak_mv = 1000 * (xg_max - xg_min) / 2
+let vg_drift_pct = 100 * ((xg_max - xg_min) / pp_early - 1)
+let xg_min_mv = 1000 * xg_min
+let xg_mean_v = xg_mean
+let vgd_max_v = v(vdd)[0] - xg_low
+let det_read_mv = 1000 * (amp_mean - ref_mean)
+let amp_v = amp_mean
+let amp_ref_v = ref_mean
+let sink_min_mv = 1000 * min(amp_min, ref_min)
+echo "vg_peak_mv = $&vg_peak_mv"
+echo "vg_drift_pct = $&vg_drift_pct"
+echo "xg_min_mv = $&xg_min_mv"
+echo "xg_mean_v = $&xg_mean_v"
+echo "vgd_max_v = $&vgd_max_v"
+echo "det_read_mv = $&det_read_mv"
+echo "amp_v = $&amp_v"
+echo "amp_ref_v = $&amp_ref_v"
+echo "sink_min_mv = $&sink_min_mv"
+.endc
+.end

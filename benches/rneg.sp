@@ -1,0 +1,24 @@
+* rneg: impedance at xg at 16 MHz, motional arm removed, C0 kept
+.param vdd=1.8
+.include cells/picxo_core.spice
+.include cells/picxo_top.spice
+.include benches/pins.inc
+xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
+vdd vdd 0 {vdd}
+ihost vdd ibias 1u
+vtest tsrc 0 0
+iprobe 0 xg dc 0 ac 1
+
+.control
+op
+let xg_dc = v(xg)
+if xg_dc < 0.3 or xg_dc > v(vdd)
+  echo "rneg: operating point out of range, xg = $&xg_dc"
+  quit 1
+end
+echo "xg_dc_v = $&xg_dc"
+ac lin 1 16e6 16e6
+let rneg_ohm = -real(v(xg))
+echo "rneg_ohm = $&rneg_ohm"
+.endc
+.end

@@ -1,0 +1,85 @@
+* PICXO bias loop: Iref mirror, reference filter with fast settle, error amplifier
+
+.subckt picxo_bias_loop xs vref vctl iref ib_amp vdd vss
+
+* Iref into Rref, 1:10 off the five mirror legs; long L so the mode change in
+* drain voltage leaves the ratio alone
+xpi0 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xpi1 vref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.6 ps=200.6
+
+* bias from ib_amp (1 uA)
+xpb0 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* first-stage tail, 8 uA for 15 nV/rtHz
+xpb1 tail ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129
+* second-stage load, 2 uA
+xpb2 vctl ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* comparator tail and its two 0.6 fractions
+xpb3 ctail ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpb4 cmpa ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xpb5 cmpb ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+* NMOS bias, 0.5 uA
+xpb6 nb ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xnb0 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference filter: pseudo-resistor and 50 pF
+xpf1 fmid fmid vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpf2 fmid fmid vreff vreff sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcf vreff vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+* fast-settle switch, gate at 0 V when open; its own p-well sits on vreff, so
+* every leakage path of vreff ends on vref and the filter holds no dc error
+xnsw vref settle vreff vreff sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* window comparator: unbalanced when vref and vreff differ by more than about
+* 0.4 n UT (15 mV at 27 C)
+xpc1 da vref ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpc2 db vreff ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xnc1 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc2 db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc3 cmpa da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc4 cmpb db vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND: high while either side is pulled low
+xpn1 unbal cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpn2 unbal cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnn1 unbal cmpa nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnn2 nmid cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpu1 unbalb unbal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnu1 unbalb unbal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold: the switch stays closed about 40 us after balance, so under 1 mV remains
+xph hold unbalb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 uA into 4 pF; w=0.42 at l=20 has no ss model bin and stalls the run
+xnh hold nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xps1 settleb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns1 settleb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xps2 settle settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns2 settle settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* error amplifier, first stage: large-area LVT pair for low flicker
+xpa1 n1 xs tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xpa2 n2 vreff tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* wide loads: low Vgs keeps the pair saturated at xs = 0.21 V (ff_hot, test)
+xna1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xna2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* 1:10 copies set the integrator current; Cc would be 200 pF at full gm
+xna3 o1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xna4 p5 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xpa5 p5 p5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa6 o1 p5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, output 0.1 V to vdd - 0.15 V
+xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation: integrator with its zero on the Rg pole (6.9 kHz)
+* Rz in res_high_po: res_xhigh_po on this dc-floating node stalls the op
+xrz o1 zc vss sky130_fd_pr__res_high_po w=0.35 l=2140
+xcc zc vctl sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+* est. Cc bottom plate, on vctl
+cbc vctl vss 0.2p
+
+* est. wire loads
+cwt tail vss 20f
+cwo o1 vss 10f
+cwr vreff vss 20f
+cwh hold vss 5f
+.ends

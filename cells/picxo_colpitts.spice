@@ -1,0 +1,59 @@
+* PICXO Colpitts core: M1, feedback divider, gate resistor line, sense array
+
+.subckt picxo_colpitts xg xs xd vctl vref vdd vss
+
+* M1 in its own p-well, bulk on source; W/L 800 keeps IC near 0.05 at 13 uA, 85 C
+xm1 xd xg xs xs sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* est. p-well to deep n-well junction, 600 um2 and 100 um of edge; the kit's
+* pw2dn diode stalls the operating point here, so it stands as a capacitor
+cdw xs vdd 100f
+
+* feedback divider; C1 is 0.8 pF plus M1 (0.2 pF), so r = 1.18
+xc1 xg xs sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc2 xs vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+* est. C1 bottom plate (met3) to substrate
+cb1 xs vss 30f
+
+* Rg: ten 1 Mohm segments of res_xhigh_po, each with its own line capacitance
+xrg1 vctl rg1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg2 rg1 rg2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg3 rg2 rg3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg4 rg3 rg4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg5 rg4 rg5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg6 rg5 rg6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg7 rg6 rg7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg8 rg7 rg8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg9 rg8 rg9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+xrg10 rg9 xg vss sky130_fd_pr__res_xhigh_po w=0.35 l=147
+* est. line capacitance, 0.15 fF/um; the kit model carries little of it
+crg1 rg1 vss 22f
+crg2 rg2 vss 22f
+crg3 rg3 vss 22f
+crg4 rg4 vss 22f
+crg5 rg5 vss 22f
+crg6 rg6 vss 22f
+crg7 rg7 vss 22f
+crg8 rg8 vss 22f
+crg9 rg9 vss 22f
+
+* sense array: 14 units of 7.5 kohm, Rs = 6 units, Rref = 8 units, I0 = 4/3 Iref
+xra1 xs rs1 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra4 rs3 rs4 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra5 rs4 rs5 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra6 rs5 vss vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra7 vref rf1 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra8 rf1 rf2 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra9 rf2 rf3 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra10 rf3 rf4 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra11 rf4 rf5 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra12 rf5 rf6 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra13 rf6 rf7 vss sky130_fd_pr__res_high_po w=1 l=22.8
+xra14 rf7 vss vss sky130_fd_pr__res_high_po w=1 l=22.8
+
+* est. wire loads
+cwg xg vss 15f
+cws xs vss 20f
+cwc vctl vss 10f
+.ends

@@ -1,0 +1,111 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import clock_edges  # noqa: E402
+
+
+def square(frequency, stop, step, start_period=None, settle_at=None, high=1.8):
+    times, values = [], []
+    time, phase = 0.0, 0.0
+    while time <= stop:
+        period = 1.0 / frequency
+        if start_period is not None and settle_at is not None and time < settle_at:
+            period = start_period
+        values.append(high if math.sin(2 * math.pi * phase) > 0 else 0.0)
+        times.append(time)
+        phase += step / period
+        time += step
+    return times, values
+
+
+class Edges(unittest.TestCase):
+    def test_known_count(self):
+        times, values = square(16e6, 20e-6, 1e-9)
+        edges = clock_edges.rising_edges(times, values, 0.9)
+        self.assertEqual(clock_edges.count_cycles(edges, 2.01e-6, 18.01e-6), 256)
+
+    def test_double_frequency_is_not_a_pass(self):
+        times, values = square(32e6, 20e-6, 0.5e-9)
+        edges = clock_edges.rising_edges(times, values, 0.9)
+        self.assertEqual(clock_edges.count_cycles(edges, 2.01e-6, 18.01e-6), 512)
+
+    def test_falling_edges_are_not_counted(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        values = [1.8, 0.0, 1.8, 0.0, 1.8]
+        self.assertEqual(clock_edges.rising_edges(times, values, 0.9), [1.5, 3.5])
+
+    def test_settle_time_found(self):
+        # 10% slow until 5 us, then 16 MHz
+        times, values = square(16e6, 30e-6, 0.5e-9, start_period=1.1 / 16e6, settle_at=5e-6)
+        edges = clock_edges.rising_edges(times, values, 0.9)
+        when, final = clock_edges.settle_time(edges, 0.01, 32)
+        self.assertAlmostEqual(final, 62.5e-9, delta=1e-9)
+        self.assertGreater(when, 4.9e-6)
+        self.assertLess(when, 5.2e-6)
+
+    def test_settle_picks_the_last_excursion(self):
+        edges = [index * 1.0 for index in range(100)]
+        edges[40] += 0.5
+        when, final = clock_edges.settle_time(edges, 0.01, 32)
+        self.assertEqual(final, 1.0)
+        self.assertEqual(when, edges[41])
+        edges_early = [index * 1.0 for index in range(100)]
+        edges_early[10] += 0.5
+        when_early, _ = clock_edges.settle_time(edges_early, 0.01, 32)
+        self.assertEqual(when_early, edges_early[11])
+
+    def test_unsteady_end_fails(self):
+        edges = [index * 1.0 + (0.3 if index % 2 else 0.0) for index in range(100)]
+        with self.assertRaises(ValueError):
+            clock_edges.settle_time(edges, 0.01, 32)
+
+    def test_garbled_file_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("0.0 0.0\n1e-9\n")
+        try:
+            with self.assertRaises(ValueError):
+                clock_edges.read_wave(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+    def test_missing_file_fails(self):
+        self.assertNotEqual(clock_edges_exit(["/nonexistent/clk.txt", "--level", "0.9",
+                                               "cycles", "--start", "0", "--stop", "1e-6"]), 0)
+
+    def test_window_outside_run_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("0.0 0.0\n1e-6 1.8\n")
+        try:
+            self.assertNotEqual(clock_edges_exit([handle.name, "--level", "0.9", "cycles",
+                                                   "--start", "0", "--stop", "2e-6"]), 0)
+        finally:
+            os.unlink(handle.name)
+
+
+class Threshold(unittest.TestCase):
+    def test_half_vdd(self):
+        os.environ["SIGNOFF_VDD"] = "1.6"
+        self.assertAlmostEqual(clock_edges.threshold("half-vdd"), 0.8)
+
+    def test_half_vdd_needs_the_corner(self):
+        saved = os.environ.pop("SIGNOFF_VDD", None)
+        try:
+            with self.assertRaises(ValueError):
+                clock_edges.threshold("half-vdd")
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_VDD"] = saved
+
+
+def clock_edges_exit(argv):
+    import subprocess
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "clock_edges.py")
+    return subprocess.run([sys.executable, script] + argv, capture_output=True).returncode
+
+
+if __name__ == "__main__":
+    unittest.main()
