@@ -1,12 +1,13 @@
 * kick: steady gate amplitude after a kick, crystal at Q 1,000
 .param vdd=1.8
+.param ibias=1u
 .include cells/picxo_core.spice
 .include cells/picxo_top.spice
 .include benches/pins.inc
 xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 .include benches/xtal_q1k.inc
 vdd vdd 0 {vdd}
-ihost vdd ibias 1u
+ihost vdd ibias {ibias}
 vtest tsrc 0 0
 xxtal xg 0 xtal_q1k
 * 1 pC into the gate, from a source of 1 Gohm
@@ -31,6 +32,7 @@ let xg_min_mv = 1000 * xg_min
 let xg_mean_v = xg_mean
 let vgd_max_v = v(vdd)[0] - xg_low
 let det_read_mv = 1000 * (amp_mean - ref_mean)
+let det_ratio = det_read_mv / vg_peak_mv
 let amp_v = amp_mean
 let amp_ref_v = ref_mean
 let sink_min_mv = 1000 * min(amp_min, ref_min)
@@ -40,6 +42,7 @@ echo "xg_min_mv = $&xg_min_mv"
 echo "xg_mean_v = $&xg_mean_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "det_read_mv = $&det_read_mv"
+echo "det_ratio = $&det_ratio"
 echo "amp_v = $&amp_v"
 echo "amp_ref_v = $&amp_ref_v"
 echo "sink_min_mv = $&sink_min_mv"

@@ -1,11 +1,12 @@
 * rneg: impedance at xg at 16 MHz, motional arm removed, C0 kept
 .param vdd=1.8
+.param ibias=1u
 .include cells/picxo_core.spice
 .include cells/picxo_top.spice
 .include benches/pins.inc
 xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 vdd vdd 0 {vdd}
-ihost vdd ibias 1u
+ihost vdd ibias {ibias}
 vtest tsrc 0 0
 iprobe 0 xg dc 0 ac 1
 

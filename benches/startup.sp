@@ -1,11 +1,12 @@
 * startup: 1 us supply ramp with ibias rising with it, crystal at Q 1,000, no kick
 .param vdd=1.8
+.param ibias_delay=0
 .include cells/picxo_core.spice
 .include benches/pins.inc
 .include benches/xtal_q1k.inc
 vdd vdd 0 pwl 0 0 1u {vdd}
 vxd vdd xd 0
-ihost vdd ibias pwl 0 0 1u 1u
+ihost vdd ibias pwl 0 0 {ibias_delay + 1n} 0 {ibias_delay + 1u} 1u
 vtest tsrc 0 0
 xcore xg xd iref ib_amp vdd 0 picxo_core
 xbias ibias test iref ib_amp ib_det ib_slc vdd 0 picxo_mirror
@@ -13,15 +14,20 @@ xdet xg amp amp_ref ib_det vdd 0 picxo_detector
 xslc xg clk ib_slc vdd 0 picxo_slicer
 xxtal xg 0 xtal_q1k
 
-.save v(clk) i(vxd)
+.save v(clk) v(xslc.s2) i(vxd)
 .control
 tran 2n 120u 0 2n uic
 meas tran i0_30 find i(vxd) at=30u
+meas tran i0_80 find i(vxd) at=80u
 meas tran i0_end avg i(vxd) from=110u to=120u
 let i0_30us_ua = 1e6 * i0_30
+let i0_80us_ua = 1e6 * i0_80
 let i0_end_ua = 1e6 * i0_end
 echo "i0_30us_ua = $&i0_30us_ua"
+echo "i0_80us_ua = $&i0_80us_ua"
 echo "i0_end_ua = $&i0_end_ua"
-wrdata clk.txt v(clk)
+* periods are read at s2, the slicer node that drives clk: its slow edges are
+* resolved by the 2 ns step, while clk's sub-ns edges fall between time points
+wrdata s2.txt v(xslc.s2)
 .endc
 .end

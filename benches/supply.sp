@@ -9,13 +9,16 @@ ihost vdd ibias 1u
 vtest tsrc 0 0
 xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 
-.save v(clk) i(vdd)
+.save v(clk) v(vdd) i(vdd)
 .control
 tran 2n 22u 0 2n
 let half = v(vdd)[0] / 2
-meas tran t_first when v(clk)=half rise=96
-meas tran t_last when v(clk)=half rise=288
-meas tran i_mean avg i(vdd) from=t_first to=t_last
+set half = $&half
+meas tran t_first when v(clk)=$half rise=96
+meas tran t_last when v(clk)=$half rise=288
+set t_first = $&t_first
+set t_last = $&t_last
+meas tran i_mean avg i(vdd) from=$t_first to=$t_last
 let idd_ua = -1e6 * i_mean
 let window_us = 1e6 * (t_last - t_first)
 echo "idd_ua = $&idd_ua"

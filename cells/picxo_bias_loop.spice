@@ -55,27 +55,24 @@ xns1 settleb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xps2 settle settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xns2 settle settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* error amplifier, first stage: large-area LVT pair for low flicker
-xpa1 n1 xs tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xpa2 n2 vreff tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* wide loads: low Vgs keeps the pair saturated at xs = 0.21 V (ff_hot, test)
-xna1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xna2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* 1:10 copies set the integrator current; Cc would be 200 pF at full gm
-xna3 o1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xna4 p5 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xpa5 p5 p5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa6 o1 p5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* error amplifier, first stage: five-transistor OTA on a large-area LVT pair;
+* every device of it refers its flicker straight to the input, hence the area
+xpa1 n1 xs tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.6 ps=640.6
+xpa2 o1 vreff tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* W/L 8 keeps Vgs low, so the pair stays saturated at xs = 0.21 V (ff_hot, test)
+xna1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=20 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xna2 o1 n1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=20 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * second stage, output 0.1 V to vdd - 0.15 V
 xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* compensation: integrator with its zero on the Rg pole (6.9 kHz)
+* compensation: integrator with its zero at 14 kHz, twice the Rg pole, and
+* Rz setting the crossover near 70 kHz
 * Rz in res_high_po: res_xhigh_po on this dc-floating node stalls the op
-xrz o1 zc vss sky130_fd_pr__res_high_po w=0.35 l=2140
-xcc zc vctl sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+xrz o1 zc vss sky130_fd_pr__res_high_po w=0.35 l=214
+xcc zc vctl sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 * est. Cc bottom plate, on vctl
-cbc vctl vss 0.2p
+cbc vctl vss 0.9p
 
 * est. wire loads
 cwt tail vss 20f

@@ -8,9 +8,10 @@ xm1 xd xg xs xs sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=58 as=58 pd=411.6 
 * pw2dn diode stalls the operating point here, so it stands as a capacitor
 cdw xs vdd 100f
 
-* feedback divider; C1 is 0.8 pF plus M1 (0.2 pF), so r = 1.18
+* feedback divider; C1 is 0.8 pF plus M1 (0.2 pF), and C2 is 2.2 pF plus the
+* error amplifier's input pair (3.4 pF at 16 MHz), so r = 1.18
 xc1 xg xs sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc2 xs vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc2 xs vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 * est. C1 bottom plate (met3) to substrate
 cb1 xs vss 30f
 
@@ -35,6 +36,12 @@ crg6 rg6 vss 22f
 crg7 rg7 vss 22f
 crg8 rg8 vss 22f
 crg9 rg9 vss 22f
+
+* start-up path: the diodes conduct only while vctl and rg8 differ by a
+* threshold, so the gate charges through 2 Mohm at power-up and at test edges,
+* and they pass no current once the loop has settled
+xns1 vctl vctl rg8 rg8 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns2 rg8 rg8 vctl vctl sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sense array: 14 units of 7.5 kohm, Rs = 6 units, Rref = 8 units, I0 = 4/3 Iref
 xra1 xs rs1 vss sky130_fd_pr__res_high_po w=1 l=22.8

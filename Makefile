@@ -1,0 +1,62 @@
+# PICXO runs. Every target works from the project root; outputs go under build/.
+
+CONFIG := signoff/picxo.toml
+CORNER ?= tt
+BENCH ?= clock
+
+.PHONY: test signoff pending unit sim clock-tt review review-loop review-startup review-noise review-r1
+
+test: unit signoff pending
+
+# whole sign-off, every bench at every corner
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# tests of measurement code written outside ngspice
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# one bench at one corner while designing: make sim BENCH=kick CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# the main job: whole circuit at tt giving its clock
+clock-tt:
+	signoff sim $(CONFIG) clock --corner tt --out build/sim/clock_tt
+
+# review runs outside CI; results go to doc/design_review.rst
+review: review-loop review-startup review-noise review-crossings
+
+# R4: phase margin with Rg as 1, 3, 10 and 30 segments
+review-loop:
+	for n in 1 3 10 30; do \
+	  python3 tools/review_config.py segments --segments $$n; \
+	  for c in tt ss_cold; do \
+	    signoff sim build/review/rg$$n/review.toml loop --corner $$c --out build/review/rg$$n/out_$$c; \
+	  done; \
+	done
+
+# R2: ibias 50 us after the supply ramp; the test edge is the testedge bench
+review-startup:
+	for c in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) startup --corner $$c --at ibias_delay=50u --out build/review/late_ibias_$$c; \
+	done
+
+# R3: whether each poly resistor makes its thermal noise in .noise
+review-noise:
+	signoff sim build/review/crossings/review.toml polynoise --corner tt --out build/review/polynoise
+
+# R1 and the crossings of the corners: rneg hot with high capacitance, kick cold with
+# low capacitance, fast and hot at 1.6 V, each over an I0 sweep (ibias 0.9, 1.0, 1.1 uA)
+review-crossings:
+	python3 tools/review_config.py crossings
+	for c in ff_hot_hicap ss_cold_locap tt_cold_locap ff_hot_lowvdd; do \
+	  signoff sim build/review/crossings/review.toml rneg --corner $$c --at ibias=0.9u,1u,1.1u --out build/review/crossings/rneg_$$c; \
+	done
+	for c in ss_cold_locap tt_cold_locap ff_hot_lowvdd; do \
+	  signoff sim build/review/crossings/review.toml kick --corner $$c --out build/review/crossings/kick_$$c; \
+	done
