@@ -17,8 +17,8 @@ xxtal xg 0 xtal_q1k
 .save v(clk) v(xslc.s2) i(vxd)
 .control
 tran 2n 120u 0 2n uic
-meas tran i0_30 find i(vxd) at=30u
-meas tran i0_80 find i(vxd) at=80u
+meas tran i0_30 avg i(vxd) from=29u to=31u
+meas tran i0_80 avg i(vxd) from=79u to=81u
 meas tran i0_end avg i(vxd) from=110u to=120u
 let i0_30us_ua = 1e6 * i0_30
 let i0_80us_ua = 1e6 * i0_80

@@ -21,7 +21,8 @@ meas tran i_late avg i(vxd) from=70u to=75u
 meas tran xg_low min v(xg) from=15u to=75u
 meas tran vctl_low min v(xcore.vctl) from=15u to=75u
 meas tran pp_before pp v(xg) from=10u to=15u
-meas tran residual_32us avg v(xcore.xloop.vreff, xcore.vref) from=46u to=48u
+let residual = v(xcore.xloop.vreff) - v(xcore.vref)
+meas tran residual_32us avg residual from=46u to=48u
 meas tran pp_late pp v(xg) from=70u to=75u
 let ratio_32us = i_32us / i_norm
 let ratio_late = i_late / i_norm

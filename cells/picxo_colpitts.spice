@@ -37,11 +37,11 @@ crg7 rg7 vss 22f
 crg8 rg8 vss 22f
 crg9 rg9 vss 22f
 
-* start-up path: the diodes conduct only while vctl and rg8 differ by a
+* start-up path: the LVT diodes conduct only while vctl and rg8 differ by a
 * threshold, so the gate charges through 2 Mohm at power-up and at test edges,
 * and they pass no current once the loop has settled
-xns1 vctl vctl rg8 rg8 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns2 rg8 rg8 vctl vctl sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns1 vctl vctl rg8 rg8 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns2 rg8 rg8 vctl vctl sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense array: 14 units of 7.5 kohm, Rs = 6 units, Rref = 8 units, I0 = 4/3 Iref
 xra1 xs rs1 vss sky130_fd_pr__res_high_po w=1 l=22.8
