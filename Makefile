@@ -4,7 +4,7 @@ CONFIG := signoff/picxo.toml
 CORNER ?= tt
 BENCH ?= clock
 
-.PHONY: test signoff pending unit sim clock-tt review review-loop review-startup review-noise review-r1
+.PHONY: test signoff pending unit sim clock-tt blocks review review-loop review-startup review-noise review-crossings
 
 test: unit signoff pending
 
@@ -23,6 +23,14 @@ unit:
 # one bench at one corner while designing: make sim BENCH=kick CORNER=ss_cold
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# block benches of the mirror, detector and slicer, every corner
+blocks:
+	for c in tt ss_cold ff_hot; do \
+	  signoff sim benches/blocks.toml mirror --corner $$c --samples 20 -j 1 --out build/blocks/mirror_$$c; \
+	  signoff sim benches/blocks.toml detector --corner $$c --out build/blocks/detector_$$c; \
+	  signoff sim benches/blocks.toml slicer --corner $$c --out build/blocks/slicer_$$c; \
+	done
 
 # the main job: whole circuit at tt giving its clock
 clock-tt:

@@ -14,7 +14,7 @@ xxtal xg 0 xtal_q1k
 ikick 0 xg pwl 0 0 1u 0 1.01u 20u 1.06u 20u 1.07u 0
 rkick xg 0 1g
 
-.save v(xg) v(amp) v(amp_ref) v(vdd)
+.save v(xg) v(amp) v(amp_ref) v(vdd) v(xtop.xcore.xosc.drain)
 .control
 tran 2n 120u 0 2n
 meas tran xg_max max v(xg) from=110u to=120u
@@ -26,11 +26,13 @@ meas tran ref_mean avg v(amp_ref) from=110u to=120u
 meas tran amp_min min v(amp) from=20u to=120u
 meas tran ref_min min v(amp_ref) from=20u to=120u
 meas tran xg_low min v(xg) from=2u to=120u
+let vgd = v(xtop.xcore.xosc.drain) - v(xg)
+meas tran vgd_peak max vgd from=2u to=120u
 let vg_peak_mv = 1000 * (xg_max - xg_min) / 2
 let vg_drift_pct = 100 * ((xg_max - xg_min) / pp_early - 1)
 let xg_min_mv = 1000 * xg_min
 let xg_mean_v = xg_mean
-let vgd_max_v = v(vdd)[0] - xg_low
+let vgd_max_v = vgd_peak
 let det_read_mv = 1000 * (amp_mean - ref_mean)
 let det_ratio = det_read_mv / vg_peak_mv
 let amp_v = amp_mean

@@ -64,7 +64,7 @@ let total2 = onoise_total^2
 let share_m1 = onoise_total.m.xosc.xm1.msky130_fd_pr__nfet_01v8^2 / total2
 let rg2 = 0
 let pair2 = onoise_total.m.xloop.xpa1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xloop.xpa2.msky130_fd_pr__pfet_01v8_lvt^2
-let load2 = onoise_total.m.xloop.xna1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xloop.xna2.msky130_fd_pr__nfet_01v8^2
+let load2 = onoise_total.m.xloop.xna1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xloop.xna2.msky130_fd_pr__nfet_01v8_lvt^2
 let iref2 = onoise_total.m.xloop.xpi0.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xloop.xpi1.msky130_fd_pr__pfet_01v8_lvt^2
 foreach k 1 2 3 4 5 6 7 8 9 10
   let rg2 = rg2 + onoise_total_rn$k^2

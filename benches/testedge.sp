@@ -12,13 +12,15 @@ xbias ibias test iref ib_amp ib_det ib_slc vdd 0 picxo_mirror
 xdet xg amp amp_ref ib_det vdd 0 picxo_detector
 xslc xg clk ib_slc vdd 0 picxo_slicer
 
-.save v(xg) v(vdd) i(vxd) v(xcore.vctl) v(xcore.vref) v(xcore.xloop.vreff)
+.save v(xg) v(vdd) v(xcore.xosc.drain) i(vxd) v(xcore.vctl) v(xcore.vref) v(xcore.xloop.vreff)
 .control
 tran 2n 75u 0 2n
 meas tran i_norm avg i(vxd) from=10u to=15u
 meas tran i_32us avg i(vxd) from=45u to=50u
 meas tran i_late avg i(vxd) from=70u to=75u
 meas tran xg_low min v(xg) from=15u to=75u
+let vgd = v(xcore.xosc.drain) - v(xg)
+meas tran vgd_peak max vgd from=15u to=75u
 meas tran vctl_low min v(xcore.vctl) from=15u to=75u
 meas tran pp_before pp v(xg) from=10u to=15u
 let residual = v(xcore.xloop.vreff) - v(xcore.vref)
@@ -26,7 +28,7 @@ meas tran residual_32us avg residual from=46u to=48u
 meas tran pp_late pp v(xg) from=70u to=75u
 let ratio_32us = i_32us / i_norm
 let ratio_late = i_late / i_norm
-let vgd_max_v = v(vdd)[0] - xg_low
+let vgd_max_v = vgd_peak
 let xg_min_mv = 1000 * xg_low
 let vctl_min_v = vctl_low
 let vg_before_mv = 500 * pp_before

@@ -15,12 +15,12 @@ xn_lift gate_bias gate_bias sink_gate sink_gate sky130_fd_pr__nfet_01v8 w=4 l=1 
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_ref sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ; same as sinks
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc_bias vss gate_bias sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, takes the ac current of xr_peak
+xc_bias gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, takes the ac current of xr_peak
 c_bias_wire gate_bias vss 3f ; est. wire
 c_sink_wire sink_gate vss 2f ; est. wire
 
 * input coupling
-xc_couple xg peak_gate sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; about 60 fF, gate swing near 0.66 of xg
+xc_couple peak_gate xg sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; about 60 fF, gate swing near 0.66 of xg
 c_couple_plate xg vss 9f ; est. bottom plate, 0.15 of xc_couple
 
 * peak gate bias, 1.4 Mohm in four strips
@@ -36,7 +36,7 @@ c_peak_tap3 peak_tap3 vss 5f ; est. poly
 c_peak_gate peak_gate vss 4.5f ; est. half strip and wire
 
 * replica gate, built as the peak gate with its coupling plate on vss
-xc_replica vss replica_gate sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; same as xc_couple
+xc_replica replica_gate vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; same as xc_couple
 xr_replica1 replica_gate replica_tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; same as xr_peak
 xr_replica2 replica_tap1 replica_tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xr_replica3 replica_tap2 replica_tap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
@@ -61,7 +61,7 @@ xn_sink_replica amp_ref sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ; mirr
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold capacitors
-xc_hold_peak vss amp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF, 7 mV ripple with the 1 pF pin load
-xc_hold_replica vss amp_ref sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; same as xc_hold_peak
+xc_hold_peak amp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; about 2 pF, 7 mV ripple with the 1 pF pin load
+xc_hold_replica amp_ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; same as xc_hold_peak
 
 .ends picxo_detector

@@ -7,9 +7,9 @@ xpn nb ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA, low Vdsat in the starvers
 
 * input coupling
-* The bottom plate c0 is placed on xg, where 2 pF already sits, so its
+* The bottom plate (c1, met3) is placed on xg, where 2 pF already sits, so its
 * substrate capacitance does not divide the signal at the inverter input.
-xcc xg in sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 54 fF, keeps the series load on xg near 10 fF
+xcc in xg sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 54 fF, keeps the series load on xg near 10 fF
 cbp xg vss 8f $ est. bottom plate to substrate, 0.15 of the plate
 
 * self-biased inverter, starved to 2 uA on both sides

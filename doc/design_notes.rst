@@ -50,9 +50,11 @@ clock bench only counts edges, and counts them at clk.
 
 **MIM plate orientation in the first slicer and detector.** The block briefs gave c0 as
 the bottom plate. In the kit c0 is the top plate (capm) and c1 the bottom (met3). The
-bottom-plate estimates of the slicer's and detector's coupling capacitors therefore sit on
-xg, where they count against the core (9 fF and 8 fF, about 0.15 of the plate), which is
-pessimistic. The core's own capacitors have the bottom plate on xs and vss.
+slicer's and detector's capacitors were turned round afterwards, so that the bottom plate
+sits where their estimates and comments put it: on xg for both coupling capacitors, and on
+vss for the hold, replica and bias capacitors. The bottom-plate estimates on xg (9 fF and
+8 fF, about 0.15 of the plate) are pessimistic against met3's own capacitance to
+substrate. The core's capacitors have their bottom plates on xs, vss and vctl.
 
 Blocks
 ------

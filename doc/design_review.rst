@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed twice by reading, before any circuit was built: once for the
+first plan (cases R1 to R10) and once more for the plan as fixed (cases S1 to S6). The
+table keeps each failing case, its severity, the fix or the reason for none, and the
+test or run that covers it, with the result of that run. Every result comes from the
+schematic with estimated wire loads; no layout exists yet. A run named ``make review-*``
+is a make target outside CI, and a row name is a row of ``signoff run``, whose last run
+gave the figure quoted (worst corner first).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R1
+     - serious
+     - With I0 = 20 uA, C1 = 2 pF and C2 = 10 pF the kicked amplitude exceeds 600 mV
+       with low capacitance, even when I0 just meets 300 ohm hot with high
+       capacitance.
+     - I0 = 4/3 Iref = 13.8 uA; C1 = 1 pF with M1, C2 = 5.6 pF including the error
+       amplifier's input; M1 at W/L 800.
+     - Rows rneg and amplitude: RESULT_R1_ROWS. ``make review-crossings`` (rneg hot
+       with high capacitance, kick cold with low capacitance, ibias 0.9 to 1.1 uA):
+       RESULT_R1_CROSS.
+   * - R2
+     - serious
+     - The reference low-pass in the set-point holds I0 near zero for milliseconds
+       after power-up, a late ibias and each test edge.
+     - Window comparator and switch across the filter; the switch is held closed
+       about 40 us after balance; Iref of 10 uA into Rref = 60 kohm, so C_f charges in
+       3 us through it.
+     - Row startup: RESULT_R2_ROW. ``make review-startup`` (ibias 50 us late):
+       RESULT_R2_LATE. The test edge is the testedge bench (rows test_edge_residual
+       and the testmode ratio, read 80 us after the edge): RESULT_R2_EDGE.
+   * - R3
+     - serious
+     - Noise cut of 16 to 20 dB with Rg of 5 to 10 Mohm and a 30 nV/rtHz amplifier.
+     - Amplifier pair of 2 x 2560 um2 at 8 uA, five-transistor first stage, Rs =
+       45 kohm, reference filtered by a pseudo-resistor and 50 pF.
+     - Row noise_cut: RESULT_R3_ROW, missed and pending. ``make review-noise``: the
+       kit's res_high_po makes 1.00 of its 4kTR in .noise, res_xhigh_po only 0.014, so
+       the loopnoise bench adds the Rg segments' noise itself.
+   * - R4
+     - serious
+     - Rg as a res_high_po line leaves 2 to 22 degrees of phase margin where one lumped
+       resistor shows 75 to 89.
+     - Rg in res_xhigh_po as ten 1 Mohm segments with 22 fF each; integrating
+       amplifier with its zero at twice the Rg pole; crossover near 70 kHz.
+     - Row phase_margin: RESULT_R4_ROW. ``make review-loop`` (tt, ss_cold), margin
+       with Rg as 1, 3, 10 and 30 segments: RESULT_R4_SEG.
+   * - R5
+     - major
+     - 26 dB of amplifier gain leaves a 12.6 mV error and a ratio of 0.433.
+     - Two-stage amplifier, 76 to 80 dB of loop gain at 10 Hz.
+     - Row test_ratio, 20 mismatch samples a corner: RESULT_R5_ROW. The testmode bench
+       prints vctl, xs and vref in both modes.
+   * - R6
+     - major
+     - The gate's dc level falls while oscillating and reaches -0.2 to -0.4 V at
+       ff_hot, past M1's gate-drain rating.
+     - xs at 0.58 V at ff_hot, 0.65 V at tt; amplifier output 0 to vdd - 0.15 V.
+     - kick bench, lowest gate and largest gate-drain voltage: RESULT_R6.
+   * - R7
+     - major
+     - A replica fed with the gate's dc level puts amp_ref near 0 V.
+     - MIM coupling from xg, follower and replica gates biased from one level through
+       equal resistors, followers with bulk on source.
+     - Row detector_transfer (own): RESULT_R7. Sinks stay at 0.51 V or more.
+   * - R8
+     - major
+     - The self-test counts on stored energy, and a stopped clock returns a stale
+       count.
+     - Wait before the window, cleared count, acknowledged window.
+     - Not built yet: the self-test logic and its bench are pending.
+   * - R9
+     - minor
+     - The Q 1,000 crystal is pulled about 2%, so it counts 261 cycles in 16 us.
+     - Frequency rows use the Q 50,000 crystal; startup judges period stability.
+     - Rows clock_tt and clock: RESULT_R9. startup periods settle at 61.0 to 61.1 ns
+       (Q 1,000), the clock at 62.5 ns (Q 50,000).
+   * - R10
+     - minor
+     - The bench table adds up to more CPU time than planned.
+     - Faults aimed at the short AC bench (rneg).
+     - CPU time of each bench, from the CI log, in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - S1
+     - serious
+     - C_f of 100 pF charges from 1 uA into 750 kohm in 75 us, and Rg of 20 Mohm adds
+       46 us, so I0 cannot settle within 30 us.
+     - Iref of 10 uA into Rref = 60 kohm and C_f = 50 pF (3 us); Rg of 10 Mohm, with
+       LVT diodes that carry the gate through the last 2 Mohm while vctl is far from
+       it.
+     - startup bench, I0 at 30 us: RESULT_S1. Fixed.
+   * - S2
+     - major
+     - The switch opens 15 mV short of balance, and the rest decays through R_f C_f, so
+       the test-mode current runs 5% high for the whole self-test.
+     - The switch stays closed about 40 us after the window comparator balances, so
+       vreff settles within it.
+     - testmode reads its ratio 80 us after a simulated test edge; own row
+       test_edge_residual (32 us after the edge, ringing crystal): RESULT_S2. Fixed.
+   * - S3
+     - major
+     - Started soon after power-up, a good part's crystal needs about 11 ms to reach
+       80 mV in test mode, and the self-test counts after 8.2 ms.
+     - The settle wait becomes 2^14 tck periods, and the self-test bench gets a start
+       from a crystal at rest.
+     - Not built yet: both rules are in the pending row of the self-test.
+   * - S4
+     - major
+     - No transistor run shows a clock in test mode.
+     - Own row clock_test: the clock bench with test high, the crystal started near
+       its test-mode amplitude.
+     - Row clock_test: RESULT_S4. Fixed.
+   * - S5
+     - major
+     - Nothing measures amp minus amp_ref.
+     - The kick bench prints the reading and its ratio to the gate amplitude; own row
+       detector_transfer; the README's pin table gives the transfer.
+     - Row detector_transfer: RESULT_R7. Fixed.
+   * - S6
+     - serious
+     - Raising test under a ringing crystal drives the gate below ground and M1's
+       gate-drain voltage past 1.95 V at ff_hot.
+     - RESULT_S6_FIX
+     - Own row test_edge_vgd: RESULT_S6.
