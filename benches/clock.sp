@@ -14,5 +14,6 @@ xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 .control
 tran 2n 28u 0 2n
 wrdata clk.txt v(clk)
+rusage time
 .endc
 .end

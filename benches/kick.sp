@@ -48,5 +48,6 @@ echo "det_ratio = $&det_ratio"
 echo "amp_v = $&amp_v"
 echo "amp_ref_v = $&amp_ref_v"
 echo "sink_min_mv = $&sink_min_mv"
+rusage time
 .endc
 .end

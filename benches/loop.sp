@@ -36,5 +36,6 @@ echo "pm_deg = $&pm_deg"
 echo "f_cross_khz = $&f_cross_khz"
 echo "gain_1k_db = $&gain_1k_db"
 echo "gain_10hz_db = $&gain_10_db"
+rusage time
 .endc
 .end

@@ -107,5 +107,6 @@ let share_rs = rs2 / total2
 echo "opened_share_m1 = $&share_m1"
 echo "opened_share_rg = $&share_rg"
 echo "opened_share_rs = $&share_rs"
+rusage time
 .endc
 .end

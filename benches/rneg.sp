@@ -21,5 +21,6 @@ echo "xg_dc_v = $&xg_dc"
 ac lin 1 16e6 16e6
 let rneg_ohm = -real(v(xg))
 echo "rneg_ohm = $&rneg_ohm"
+rusage time
 .endc
 .end

@@ -29,5 +29,6 @@ echo "i0_end_ua = $&i0_end_ua"
 * periods are read at s2, the slicer node that drives clk: its slow edges are
 * resolved by the 2 ns step, while clk's sub-ns edges fall between time points
 wrdata s2.txt v(xslc.s2)
+rusage time
 .endc
 .end

@@ -23,5 +23,6 @@ let idd_ua = -1e6 * i_mean
 let window_us = 1e6 * (t_last - t_first)
 echo "idd_ua = $&idd_ua"
 echo "window_us = $&window_us"
+rusage time
 .endc
 .end

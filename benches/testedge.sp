@@ -42,5 +42,6 @@ echo "vctl_min_v = $&vctl_min_v"
 echo "vg_before_mv = $&vg_before_mv"
 echo "vg_late_mv = $&vg_late_mv"
 echo "ref_residual_mv = $&ref_residual_mv"
+rusage time
 .endc
 .end

@@ -49,5 +49,6 @@ echo "xs_test_v = $&xs_test"
 echo "vref_norm_v = $&vref_norm"
 echo "vref_test_v = $&vref_test"
 echo "filter_residual_mv = $&filter_residual_mv"
+rusage time
 .endc
 .end
