@@ -20,8 +20,9 @@ def read_wave(path):
             values.append(float(fields[1]))
     if len(times) < 2:
         raise ValueError(f"{path}: fewer than two samples")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError(f"{path}: time does not increase")
+    # ngspice writes a breakpoint twice at the same time, so only a step back fails
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{path}: time runs backwards")
     return times, values
 
 

@@ -48,6 +48,15 @@ settled (tt), so no settling time could be found. The periods are now taken at s
 slicer node that drives the output inverter, whose edges last tens of nanoseconds. The
 clock bench only counts edges, and counts them at clk.
 
+**A repeated time point in the clock reader.** The startup run with ibias 50 us late at
+ss_cold wrote one time point twice (at a breakpoint of ibias's ramp), and the edge reader
+refused the file as "time does not increase". It now refuses only time that runs
+backwards, and its unit tests carry both cases.
+
+**A late ibias at ff_hot stops the transient.** The same review run at ff_hot stopped at
+51 us, as ibias arrived, with "timestep too small" at vdd's branch. No figure came of it,
+and the cause is not found yet.
+
 **MIM plate orientation in the first slicer and detector.** The block briefs gave c0 as
 the bottom plate. In the kit c0 is the top plate (capm) and c1 the bottom (met3). The
 slicer's and detector's capacitors were turned round afterwards, so that the bottom plate
@@ -63,18 +72,65 @@ Blocks
 first stage ring at 1.7 MHz with no input, through the line's own capacitance. It is
 3 Mohm now, and the slicer bench settles with no input at every corner.
 
+**Slicer at small inputs.** The slicer's own bench gives one clk edge pair a cycle from
+80 mV to 500 mV at every corner, but its duty cycle at 80 mV is 66.7% at ss_cold (47 to
+52% elsewhere), because the starved first stage has only 3 to 7 uS there. With no input
+it sits near mid-rail and draws 37 uA at ff_hot (8 uA at tt), which adds to the start-up
+current until the crystal rings. Both are open weaknesses of the first cut; no row of
+the specification covers them.
+
 **Mirror release glitch.** When test falls, the three off legs' gates share charge with
 the ibias line, and every mirror output dips by about 60% for about 1 us (mirror bench,
 every corner). The receiving blocks ride through it; it is listed here because a later
 block may not.
 
+**The amplifier's input pair loads xs.** In the third noise attempt the pair grew to
+2560 um2 a side, and rneg fell from 384 to 279 ohm at tt: at 16 MHz the pair presents
+3.4 pF at xs (a separate AC run of the bias loop, 3.0 to 3.7 pF over the corners), which
+adds to C2. The C2 MIM is now 2.2 pF, so that the two make 5.6 pF together.
+
+**The pair ran out of headroom in test mode at ff_hot.** With xs at 0.23 V, the
+first-stage loads at W/L 8 (standard threshold) left the pair in triode, and xs settled
+58 mV above vref: ratio 0.51 against 0.44. The loads and the second-stage NMOS are LVT
+now, and the window comparator's diodes too. The ratio at ff_hot is 0.414 to 0.418 over
+six mismatch samples, and 0.387 to 0.418 over all 60 of the last sign-off run.
+
+**The test-mode ratio cannot come from two operating points.** vreff is held by a
+pseudo-resistor of 1e12 ohm or more, so ngspice's current tolerance leaves it anywhere
+within a few hundred millivolts in a dc solution. The testmode bench therefore reads both
+currents from one transient from power-up: normal mode 55 to 60 us, test raised at 60 us,
+test mode 135 to 140 us. The reading includes what the fast-settle switch leaves after
+the edge (0.1 mV at most).
+
+**The window comparator left the hold half set.** While vref slewed after a test edge,
+the only signal the comparator saw was the drop across the closed switch, close to its
+own threshold. With small devices its mismatch moved that threshold by tens of
+millivolts, the comparator outputs stopped at mid-rail, and the hold ran out 10 us after
+the edge with 110 mV still left on the filter (ff_hot, one sample). The comparator's
+pair, diodes and current fractions are now 10 to 40 times larger in area. The same run
+went to 0.1 mV.
+
+**Start-up at ss_cold.** With Rg of 10 Mohm and a 2 uA second stage, I0 was still zero
+30 us after the supply ramp at ss_cold, and the clock settled at 98.7 us against 100. Two
+causes: vctl slewed at 2 uA into the 60 pF integrator, and the gate followed through Rg's
+23 us time constant. The second stage carries 6 uA now, and two LVT diodes across the
+first eight Rg segments carry the gate while vctl is a threshold away from it. They pass
+no current once the loop has settled. The startup row is now 42.4 us at ss_cold.
+
 **Gate below ground after a test edge (ff_hot).** With the Q 50,000 crystal ringing at
 its normal amplitude, raising test makes the loop pull the gate's dc level down while the
-crystal keeps its amplitude. The testedge bench reads the gate at -0.195 V and M1's
-gate-drain voltage at 2.15 V, against the 1.95 V rating, and vctl sits at the amplifier's
-floor (4 mV) for the 60 us simulated. The fix the second review suggests (a bypassed
-0.4 V drop in the drain and a wider amplifier range) is not built; the row test_edge_vgd
-is pending.
+crystal keeps its amplitude. The testedge bench first read the gate at -0.195 V and M1's
+gate-drain voltage at 2.15 V, against the 1.95 V rating, with vctl at the amplifier's
+floor. M1's drain now sits one LVT diode (about 0.3 V) below the xd pin, bypassed by
+20 pF. The gate still reaches -76 mV, but the gate-drain voltage peaks at 1.65 V. The
+drop costs 8 ohm of rneg at ff_hot (321 to 314 ohm); with 5 pF of bypass it cost 23.
+
+**The slicer loads xg at ff and 1.6 V.** The crossings run (``make review-crossings``)
+reads rneg at 279 ohm at ff, 1.6 V, 85 C with low capacitance. The same run with the
+slicer replaced by its bias load gives 325 ohm, so the slicer costs about 46 ohm there
+(14 ohm at ff_hot). A smaller coupling capacitor (30 fF instead of 54 fF) left it at
+276 ohm, so the loss does not come through the coupling path alone; the cause is not
+found yet and the case is on the pending list.
 
 Recorded attempts at missed rows
 --------------------------------
@@ -96,6 +152,15 @@ noise_cut (at least 20 dB at 1 kHz)
   full pair current into a 60 pF Miller integrator, and Rz scaled so the crossover stays
   near 66 kHz. Cut 16.6 dB, closed-loop noise 1.33 pA/rtHz, of which the NMOS loads are
   59%, Rs 20% and the pair 13%. Phase margin 65.6 degrees, loop gain 43 dB at 1 kHz.
+
+  The loads later moved to LVT for headroom (see above), which also helped: cut 16.5 dB
+  at ff_hot, 17.9 dB at tt and 19.2 dB at ss_cold in the last sign-off run.
+
+  Attempt 4 (ff_hot and tt): Rg of 20 Mohm as ten 2 Mohm segments, the loads doubled to
+  W = 320 um, and Rz doubled to keep the crossover. Cut 19.1 dB at ff_hot and 20.4 dB at
+  tt, but the phase margin fell to 42.6 to 47.6 degrees; with Rz back at 192 kohm
+  (crossover 35 kHz) it stayed at 47 to 49 degrees, which the doubled line capacitance
+  and the larger load gates account for. The change was taken back.
 
   Rs alone limits the cut to about 23.5 dB at tt with Rg at 10 Mohm, so the loads must
   come down to a few percent of the noise. That needs either loads in strong inversion,

@@ -28,9 +28,9 @@ First review
        capacitance.
      - I0 = 4/3 Iref = 13.8 uA; C1 = 1 pF with M1, C2 = 5.6 pF including the error
        amplifier's input; M1 at W/L 800.
-     - Rows rneg and amplitude: RESULT_R1_ROWS. ``make review-crossings`` (rneg hot
+     - Rows rneg and amplitude: rneg 313.7 ohm at worst (ff_hot), amplitude 418 to 524 mV. ``make review-crossings`` (rneg hot
        with high capacitance, kick cold with low capacitance, ibias 0.9 to 1.1 uA):
-       RESULT_R1_CROSS.
+       rneg 313 ohm hot with high capacitance at 1.0 uA (286 at 0.9 uA, 338 at 1.1 uA); kick at ss, -40 C with low capacitance 523 mV, at tt, -40 C with low capacitance 515 mV, at ff, 1.6 V, 85 C 415 mV; rneg at ff, 1.6 V, 85 C 279 ohm, missed and listed (the slicer's load on xg).
    * - R2
      - serious
      - The reference low-pass in the set-point holds I0 near zero for milliseconds
@@ -38,15 +38,15 @@ First review
      - Window comparator and switch across the filter; the switch is held closed
        about 40 us after balance; Iref of 10 uA into Rref = 60 kohm, so C_f charges in
        3 us through it.
-     - Row startup: RESULT_R2_ROW. ``make review-startup`` (ibias 50 us late):
-       RESULT_R2_LATE. The test edge is the testedge bench (rows test_edge_residual
-       and the testmode ratio, read 80 us after the edge): RESULT_R2_EDGE.
+     - Row startup: 19.8 to 42.4 us (ss_cold). ``make review-startup`` (ibias 50 us late):
+       at tt I0 is 13.9 uA 30 us after ibias and the clock settles 30 us after it (80.2 us from the ramp); at ss_cold 10.1 uA and 43.5 us (93.5 us from the ramp, read again after the edge reader was mended to accept a repeated time point); at ff_hot the transient stopped at 51 us with 'timestep too small' at vdd's branch, so that run gave no figure and is not mended yet. The test edge is the testedge bench (rows test_edge_residual
+       and the testmode ratio, read 80 us after the edge): residual 0.02 to 0.10 mV, ratio 0.386 to 0.418.
    * - R3
      - serious
      - Noise cut of 16 to 20 dB with Rg of 5 to 10 Mohm and a 30 nV/rtHz amplifier.
      - Amplifier pair of 2 x 2560 um2 at 8 uA, five-transistor first stage, Rs =
        45 kohm, reference filtered by a pseudo-resistor and 50 pF.
-     - Row noise_cut: RESULT_R3_ROW, missed and pending. ``make review-noise``: the
+     - Row noise_cut: 16.5 dB at ff_hot, 17.9 dB at tt, 19.2 dB at ss_cold, missed and pending. ``make review-noise``: the
        kit's res_high_po makes 1.00 of its 4kTR in .noise, res_xhigh_po only 0.014, so
        the loopnoise bench adds the Rg segments' noise itself.
    * - R4
@@ -55,26 +55,26 @@ First review
        resistor shows 75 to 89.
      - Rg in res_xhigh_po as ten 1 Mohm segments with 22 fF each; integrating
        amplifier with its zero at twice the Rg pole; crossover near 70 kHz.
-     - Row phase_margin: RESULT_R4_ROW. ``make review-loop`` (tt, ss_cold), margin
-       with Rg as 1, 3, 10 and 30 segments: RESULT_R4_SEG.
+     - Row phase_margin: 67.3 to 68.7 degrees, crossover 69 to 75 kHz, 43 dB at 1 kHz. ``make review-loop`` (tt, ss_cold), margin
+       with Rg as 1, 3, 10 and 30 segments: 81.8 and 83.8 degrees with one segment, 69.1 and 68.0 with three, 68.5 and 67.2 with ten, 68.4 and 67.0 with thirty, so ten segments are within 0.2 degrees of the line.
    * - R5
      - major
      - 26 dB of amplifier gain leaves a 12.6 mV error and a ratio of 0.433.
      - Two-stage amplifier, 76 to 80 dB of loop gain at 10 Hz.
-     - Row test_ratio, 20 mismatch samples a corner: RESULT_R5_ROW. The testmode bench
+     - Row test_ratio, 20 mismatch samples a corner: 0.386 to 0.418. The testmode bench
        prints vctl, xs and vref in both modes.
    * - R6
      - major
      - The gate's dc level falls while oscillating and reaches -0.2 to -0.4 V at
        ff_hot, past M1's gate-drain rating.
      - xs at 0.58 V at ff_hot, 0.65 V at tt; amplifier output 0 to vdd - 0.15 V.
-     - kick bench, lowest gate and largest gate-drain voltage: RESULT_R6.
+     - kick bench, lowest gate and largest gate-drain voltage: lowest gate 359 mV (ff_hot), largest gate-drain voltage 1.17 V.
    * - R7
      - major
      - A replica fed with the gate's dc level puts amp_ref near 0 V.
      - MIM coupling from xg, follower and replica gates biased from one level through
        equal resistors, followers with bulk on source.
-     - Row detector_transfer (own): RESULT_R7. Sinks stay at 0.51 V or more.
+     - Row detector_transfer (own): 0.44 to 0.57 of the gate amplitude (ff_hot to ss_cold). Sinks stay at 0.51 V or more.
    * - R8
      - major
      - The self-test counts on stored energy, and a stopped clock returns a stale
@@ -85,13 +85,14 @@ First review
      - minor
      - The Q 1,000 crystal is pulled about 2%, so it counts 261 cycles in 16 us.
      - Frequency rows use the Q 50,000 crystal; startup judges period stability.
-     - Rows clock_tt and clock: RESULT_R9. startup periods settle at 61.0 to 61.1 ns
+     - Rows clock_tt and clock: 255 to 256 cycles, 256 at tt. startup periods settle at 61.0 to 61.1 ns
        (Q 1,000), the clock at 62.5 ns (Q 50,000).
    * - R10
      - minor
      - The bench table adds up to more CPU time than planned.
      - Faults aimed at the short AC bench (rneg).
-     - CPU time of each bench, from the CI log, in the README.
+     - CPU time of each bench, from the CI log, in the README: about 103 CPU-minutes,
+       17 minutes on 8 cores; the kick, startup and testedge transients take most of it.
 
 Second review
 -------------
@@ -112,7 +113,7 @@ Second review
      - Iref of 10 uA into Rref = 60 kohm and C_f = 50 pF (3 us); Rg of 10 Mohm, with
        LVT diodes that carry the gate through the last 2 Mohm while vctl is far from
        it.
-     - startup bench, I0 at 30 us: RESULT_S1. Fixed.
+     - startup bench, I0 at 30 us: 13.9 uA at tt and ff_hot, 9.9 uA at ss_cold, against a settled 13.7 uA. Fixed.
    * - S2
      - major
      - The switch opens 15 mV short of balance, and the rest decays through R_f C_f, so
@@ -120,7 +121,7 @@ Second review
      - The switch stays closed about 40 us after the window comparator balances, so
        vreff settles within it.
      - testmode reads its ratio 80 us after a simulated test edge; own row
-       test_edge_residual (32 us after the edge, ringing crystal): RESULT_S2. Fixed.
+       test_edge_residual (32 us after the edge, ringing crystal): 0.02 to 0.10 mV. Fixed.
    * - S3
      - major
      - Started soon after power-up, a good part's crystal needs about 11 ms to reach
@@ -133,16 +134,16 @@ Second review
      - No transistor run shows a clock in test mode.
      - Own row clock_test: the clock bench with test high, the crystal started near
        its test-mode amplitude.
-     - Row clock_test: RESULT_S4. Fixed.
+     - Row clock_test: 255 cycles at every corner. Fixed.
    * - S5
      - major
      - Nothing measures amp minus amp_ref.
      - The kick bench prints the reading and its ratio to the gate amplitude; own row
        detector_transfer; the README's pin table gives the transfer.
-     - Row detector_transfer: RESULT_R7. Fixed.
+     - Row detector_transfer: 0.44 to 0.57 of the gate amplitude (ff_hot to ss_cold). Fixed.
    * - S6
      - serious
      - Raising test under a ringing crystal drives the gate below ground and M1's
        gate-drain voltage past 1.95 V at ff_hot.
-     - RESULT_S6_FIX
-     - Own row test_edge_vgd: RESULT_S6.
+     - M1's drain sits one LVT diode (about 0.3 V) below the xd pin, bypassed by 20 pF; the amplifier's output already reaches 0.03 V, so its range was not widened.
+     - Own row test_edge_vgd: 1.65 V at ff_hot, with the gate at -76 mV for the 60 us simulated. Fixed for the 60 us after the edge; the ms that the crystal takes to reach its test-mode amplitude are not simulated..

@@ -72,6 +72,24 @@ class Edges(unittest.TestCase):
         finally:
             os.unlink(handle.name)
 
+    def test_repeated_time_point_is_read(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("0.0 0.0\n1e-9 0.0\n1e-9 0.5\n2e-9 1.8\n")
+        try:
+            times, values = clock_edges.read_wave(handle.name)
+            self.assertEqual(len(clock_edges.rising_edges(times, values, 0.9)), 1)
+        finally:
+            os.unlink(handle.name)
+
+    def test_time_running_backwards_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("0.0 0.0\n2e-9 0.0\n1e-9 1.8\n")
+        try:
+            with self.assertRaises(ValueError):
+                clock_edges.read_wave(handle.name)
+        finally:
+            os.unlink(handle.name)
+
     def test_missing_file_fails(self):
         self.assertNotEqual(clock_edges_exit(["/nonexistent/clk.txt", "--level", "0.9",
                                                "cycles", "--start", "0", "--stop", "1e-6"]), 0)

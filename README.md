@@ -1,17 +1,17 @@
 # PICXO
 
 PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 radio. It
-draws about 50 uA from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
+draws about 50 uA (supply bench at tt, schematic) from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
 single NMOS in a Colpitts connection presents at least 300 ohm of negative resistance to
 its 60 ohm motional arm. A dc-coupled bias loop after Rohde senses the core's source
-current, holds it at 4/3 of a reference set by the host's 1 uA, and feeds the core's
+current, holds it near 13.8 uA through a resistor ratio from the host's 1 uA, and feeds the core's
 low-frequency noise back to the gate in antiphase. A peak detector reports the amplitude,
 a self-biased slicer gives the clock, and a five-leg mirror sets every current and drops
 the core to 0.4 times its current for the production self-test.
 
 ```
                      vdd
-                      |
+                      |  (drain through a 0.3 V LVT diode, bypassed)
   xg o----+-----------+-- M1 (own p-well, bulk on xs) ---------- picxo_colpitts
   crystal |           |        C1 xg-xs, C2 xs-vss, Rs xs-vss, Rref vref-vss
   and C0  |           +-- Rg (10 x 1 Mohm) -- vctl              |
@@ -30,16 +30,43 @@ the core to 0.4 times its current for the production self-test.
 |---|---|---|---|
 | vdd | supply | 1.6 to 1.95 V | only supply |
 | vss | ground | 0 V | substrate and ground |
-| xg | analog | 1.0 to 1.3 V dc | crystal to ground; C0 of 2 pF covers crystal, package and pad |
+| xg | analog | 0.8 to 1.3 V dc | crystal to ground; C0 of 2 pF covers crystal, package and pad |
 | ibias | input | 1.0 uA | current driven into the pin by the host's reference |
 | test | input | CMOS | high: core at 0.4 times its current |
 | clk | output | CMOS | 16 MHz clock into at most 50 fF |
 | amp | output | analog | peak-follower output |
-| amp_ref | output | analog | replica output; amp minus amp_ref reads RESULT_DET of the peak gate amplitude |
+| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.44 to 0.57 of the peak gate amplitude (see below) |
 
 ## Results
 
-RESULTS_TABLE
+Figures of the last whole run of `signoff run signoff/picxo.toml` (2026-12-24, from its
+`spec/table.md`). Every figure comes from the schematic with estimated wire loads; no
+layout is drawn yet, so nothing here is from an extracted layout.
+
+| Row | Limit | Worst | Where | Range over corners | Source |
+|---|---|---|---|---|---|
+| rneg, negative resistance at 16 MHz, C0 included | at least 300 ohm | 313.7 ohm | ff_hot | 313.7 to 472.6 | schematic |
+| test_ratio, test-mode over normal core current, 20 mismatch samples a corner | 0.36 to 0.44 | 0.418 | ff_hot | 0.386 to 0.418 | schematic |
+| supply_current, oscillating, clk into 50 fF | at most 60 uA | 50.1 uA | tt | | schematic |
+| amplitude, peak gate amplitude after a kick (Q 1,000) | 200 to 600 mV | 524 mV | ss_cold | 418 to 524 | schematic |
+| phase_margin of the bias loop | at least 55 deg | 67.3 deg | ss_cold | 67.3 to 68.7 | schematic |
+| noise_cut at 1 kHz (.noise estimate) | at least 20 dB | 16.5 dB, missed | ff_hot | 16.5 to 19.2 | schematic |
+| clock_tt, cycles in 16 us at tt | 254 to 258 | 256 | tt | | schematic |
+| clock, cycles in 16 us | 254 to 258 | 255 | ss_cold | 255 to 256 | schematic |
+| startup, supply ramp to a steady clock (Q 1,000) | at most 100 us | 42.4 us | ss_cold | 19.8 to 42.4 | schematic |
+| detector_transfer (own), amp minus amp_ref over the gate amplitude | 0.3 to 0.7 | 0.573 | ss_cold | 0.441 to 0.573 | schematic |
+| clock_test (own), cycles in 16 us with test high | 254 to 258 | 255 | every corner | 255 | schematic |
+| test_edge_vgd (own), M1's largest gate-drain voltage after a test edge | at most 1.95 V | 1.65 V | ff_hot | 0.91 to 1.65 | schematic |
+| test_edge_residual (own), filter residual 32 us after the edge | at most 1 mV | 0.10 mV | ss_cold | 0.02 to 0.10 | schematic |
+
+The model rows (model_amplitude, and the stretch row phase_noise) and the self-test
+rows are not measured, because the model and the logic are not built yet; they are on
+the pending list with the missed noise_cut.
+
+The detector's transfer at the kick's amplitude is 0.44 at ff_hot (184 mV for 418 mV),
+0.51 at tt (240 mV for 471 mV) and 0.57 at ss_cold (300 mV for 524 mV). The detector's
+own bench at tt gives 18, 62, 174 and 297 mV for gate amplitudes of 100, 200, 400 and
+600 mV, whatever the gate's dc level.
 
 ## Using it
 
@@ -54,9 +81,10 @@ line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 the pending list in `signoff/pending`, which lists every row not met and every part not
 built yet.
 
-While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner. The
-review runs are make targets outside CI (`make review`); their results are in
-`doc/design_review.rst`.
+While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and
+`make blocks` runs the mirror's, detector's and slicer's own benches at every corner. The
+review runs are make targets outside CI (`make review`); their results are in the design
+review, and each failure met on the way is in the design notes, both under doc/.
 
 ## Layout of the project
 
@@ -71,4 +99,21 @@ review runs are make targets outside CI (`make review`); their results are in
 
 ## CPU time of the benches
 
-CPU_TABLE
+ngspice's own analysis time of each bench, summed over its corners (and over the
+mismatch samples of testmode), as the CI log printed it for the run on a fresh clone of
+2026-12-24. The whole `signoff run` took 1035 s on 8 cores; the planted fault added 5 s.
+
+| Bench | Runs | Analysis time (s) |
+|---|---|---|
+| kick | 3 | 1935 |
+| startup | 3 | 1548 |
+| testedge | 3 | 1179 |
+| clock (with clock_test) | 6 | 973 |
+| testmode | 60 | 399 |
+| supply | 1 | 141 |
+| loop | 3 | 9 |
+| loopnoise | 3 | 9 |
+| rneg | 3 | 8 |
+
+That is about 103 CPU-minutes in all, more than twice the 45 first budgeted, because the kick,
+startup and testedge transients each take 6 to 11 minutes a corner at one thread.
