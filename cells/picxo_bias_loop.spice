@@ -10,7 +10,7 @@ xpi1 vref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=2 ad=14.5 as=29
 
 * bias from ib_amp (1 uA)
 xpb0 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* first-stage tail, 8 uA for 15 nV/rtHz
+* first-stage tail, 8 uA
 xpb1 tail ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129
 * second-stage load, 6 uA: it slews vctl through Cc at power-up (0.1 V/us)
 xpb2 vctl ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.9 as=13.9 pd=96.6 ps=96.6
@@ -27,7 +27,7 @@ xcf vreff vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 xnsw vref settle vreff vreff sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * window comparator: unbalanced when vref and vreff differ by more than about
-* 0.4 n UT (15 mV at 27 C); the areas hold its mismatch to a few mV, because a
+* 0.4 n UT (15 mV at 27 C); the large areas keep its mismatch small, because a
 * threshold near the slewing drop across the switch leaves the hold half set
 xpb3 ctail ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xpb4 cmpa ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.6 ps=24.6
@@ -47,7 +47,8 @@ xnn2 nmid cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xpu1 unbalb unbal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnu1 unbalb unbal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold: the switch stays closed about 40 us after balance, so under 1 mV remains
+* hold: the switch stays closed after balance, about 40 us by calculation, so
+* under 1 mV remains
 xph hold unbalb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.1 uA into 4 pF; w=0.42 at l=20 has no ss model bin and stalls the run
 xnh hold nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,7 +67,7 @@ xpa2 o1 vreff tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd
 xna1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=20 nf=2 ad=23.2 as=46.4 pd=161.2 ps=322.3
 xna2 o1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=20 nf=2 ad=23.2 as=46.4 pd=161.2 ps=322.3
 
-* second stage, output 0.1 V to vdd - 0.15 V
+* second stage, output near either rail
 xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * compensation: integrator with its zero at 14 kHz, twice the Rg pole, and

@@ -4,9 +4,10 @@
 
 * M1 in its own p-well, bulk on source; W/L 800 keeps IC near 0.05 at 13 uA, 85 C
 xm1 drain xg xs xs sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-* drain drop of about 0.35 V, so a test edge that swings the gate below ground
+* drain drop of about 0.3 V, so a test edge that swings the gate below ground
 * leaves M1's gate-drain voltage inside its rating; LVT in its own p-well
 xmd xd xd drain drain sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=89 ps=89
+* 20 pF bypass; 5 pF cost 23 ohm of rneg at ff_hot
 xcd drain vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * est. p-well to deep n-well junction, 600 um2 and 100 um of edge; the kit's
 * pw2dn diode stalls the operating point here, so it stands as a capacitor

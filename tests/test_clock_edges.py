@@ -1,5 +1,7 @@
+import contextlib
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -20,6 +22,16 @@ def square(frequency, stop, step, start_period=None, settle_at=None, high=1.8):
         phase += step / period
         time += step
     return times, values
+
+
+@contextlib.contextmanager
+def wave_file(text):
+    with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+        handle.write(text)
+    try:
+        yield handle.name
+    finally:
+        os.unlink(handle.name)
 
 
 class Edges(unittest.TestCase):
@@ -64,44 +76,28 @@ class Edges(unittest.TestCase):
             clock_edges.settle_time(edges, 0.01, 32)
 
     def test_garbled_file_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
-            handle.write("0.0 0.0\n1e-9\n")
-        try:
+        with wave_file("0.0 0.0\n1e-9\n") as path:
             with self.assertRaises(ValueError):
-                clock_edges.read_wave(handle.name)
-        finally:
-            os.unlink(handle.name)
+                clock_edges.read_wave(path)
 
     def test_repeated_time_point_is_read(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
-            handle.write("0.0 0.0\n1e-9 0.0\n1e-9 0.5\n2e-9 1.8\n")
-        try:
-            times, values = clock_edges.read_wave(handle.name)
+        with wave_file("0.0 0.0\n1e-9 0.0\n1e-9 0.5\n2e-9 1.8\n") as path:
+            times, values = clock_edges.read_wave(path)
             self.assertEqual(len(clock_edges.rising_edges(times, values, 0.9)), 1)
-        finally:
-            os.unlink(handle.name)
 
     def test_time_running_backwards_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
-            handle.write("0.0 0.0\n2e-9 0.0\n1e-9 1.8\n")
-        try:
+        with wave_file("0.0 0.0\n2e-9 0.0\n1e-9 1.8\n") as path:
             with self.assertRaises(ValueError):
-                clock_edges.read_wave(handle.name)
-        finally:
-            os.unlink(handle.name)
+                clock_edges.read_wave(path)
 
     def test_missing_file_fails(self):
         self.assertNotEqual(clock_edges_exit(["/nonexistent/clk.txt", "--level", "0.9",
                                                "cycles", "--start", "0", "--stop", "1e-6"]), 0)
 
     def test_window_outside_run_fails(self):
-        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
-            handle.write("0.0 0.0\n1e-6 1.8\n")
-        try:
-            self.assertNotEqual(clock_edges_exit([handle.name, "--level", "0.9", "cycles",
+        with wave_file("0.0 0.0\n1e-6 1.8\n") as path:
+            self.assertNotEqual(clock_edges_exit([path, "--level", "0.9", "cycles",
                                                    "--start", "0", "--stop", "2e-6"]), 0)
-        finally:
-            os.unlink(handle.name)
 
 
 class Threshold(unittest.TestCase):
@@ -120,7 +116,6 @@ class Threshold(unittest.TestCase):
 
 
 def clock_edges_exit(argv):
-    import subprocess
     script = os.path.join(os.path.dirname(__file__), "..", "benches", "clock_edges.py")
     return subprocess.run([sys.executable, script] + argv, capture_output=True).returncode
 
