@@ -91,8 +91,8 @@ First review
      - minor
      - The bench table adds up to more CPU time than planned.
      - Faults aimed at the short AC bench (rneg).
-     - CPU time of each bench, from the CI log, in the README: about 103 CPU-minutes,
-       17 minutes on 8 cores; the kick, startup and testedge transients take most of it.
+     - CPU time of each bench, from the CI log, in the README: about 82 CPU-minutes,
+       15 minutes on 8 cores; the kick, startup and testedge transients take most of it.
 
 Second review
 -------------

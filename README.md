@@ -100,20 +100,20 @@ review, and each failure met on the way is in the design notes, both under doc/.
 ## CPU time of the benches
 
 ngspice's own analysis time of each bench, summed over its corners (and over the
-mismatch samples of testmode), as the CI log printed it for the run on a fresh clone of
-2026-12-24. The whole `signoff run` took 1035 s on 8 cores; the planted fault added 5 s.
+mismatch samples of testmode), as the CI log printed it for the last run on a fresh clone
+(2026-12-24). The whole `signoff run` took 878 s on 8 cores; the planted fault added 5 s.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| kick | 3 | 1935 |
-| startup | 3 | 1548 |
-| testedge | 3 | 1179 |
-| clock (with clock_test) | 6 | 973 |
-| testmode | 60 | 399 |
-| supply | 1 | 141 |
-| loop | 3 | 9 |
-| loopnoise | 3 | 9 |
-| rneg | 3 | 8 |
+| kick | 3 | 1499 |
+| startup | 3 | 1185 |
+| testedge | 3 | 1020 |
+| clock (with clock_test) | 6 | 728 |
+| testmode | 60 | 373 |
+| supply | 1 | 109 |
+| loop | 3 | 7 |
+| loopnoise | 3 | 7 |
+| rneg | 3 | 7 |
 
-That is about 103 CPU-minutes in all, more than twice the 45 first budgeted, because the kick,
-startup and testedge transients each take 6 to 11 minutes a corner at one thread.
+That is about 82 CPU-minutes in all, nearly twice the 45 first budgeted, because the
+kick, startup and testedge transients each take 6 to 8 minutes a corner at one thread.
