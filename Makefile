@@ -56,15 +56,18 @@ review-startup:
 
 # R3: whether each poly resistor makes its thermal noise in .noise
 review-noise:
+	python3 tools/review_config.py crossings
 	signoff sim build/review/crossings/review.toml polynoise --corner tt --out build/review/polynoise
 
 # R1 and the crossings of the corners: rneg hot with high capacitance, kick cold with
-# low capacitance, fast and hot at 1.6 V, each over an I0 sweep (ibias 0.9, 1.0, 1.1 uA)
+# low capacitance, fast and hot at 1.6 V; rneg and the cold kicks over an I0 sweep
+# (ibias 0.9, 1.0, 1.1 uA), the fast kick at 1.0 uA
 review-crossings:
 	python3 tools/review_config.py crossings
 	for c in ff_hot_hicap ss_cold_locap tt_cold_locap ff_hot_lowvdd; do \
 	  signoff sim build/review/crossings/review.toml rneg --corner $$c --at ibias=0.9u,1u,1.1u --out build/review/crossings/rneg_$$c; \
 	done
-	for c in ss_cold_locap tt_cold_locap ff_hot_lowvdd; do \
-	  signoff sim build/review/crossings/review.toml kick --corner $$c --out build/review/crossings/kick_$$c; \
+	for c in ss_cold_locap tt_cold_locap; do \
+	  signoff sim build/review/crossings/review.toml kick --corner $$c --at ibias=0.9u,1u,1.1u --out build/review/crossings/kick_$$c; \
 	done
+	signoff sim build/review/crossings/review.toml kick --corner ff_hot_lowvdd --out build/review/crossings/kick_ff_hot_lowvdd

@@ -17,7 +17,8 @@ chold vc 0 1e-21
 hsense nsense 0 vxd 1
 
 * res_xhigh_po bodies make no noise in .noise, so each Rg segment gets a noisy
-* twin of its body value whose short-circuit current is copied across it
+* twin of its body value whose short-circuit current is copied across it; the
+* body length (147 um) must follow the segments of picxo_colpitts
 .param rg_body = {sw_sky130_fd_pr__res_xhigh_po_rs * (147 - 0.0592) / (0.35 - 0.056 + 2 * sw_polycd)}
 rn1 n1 0 {rg_body}
 vn1 n1 0 0

@@ -14,7 +14,7 @@ xdet xg amp amp_ref ib_det vdd 0 picxo_detector
 xslc xg clk ib_slc vdd 0 picxo_slicer
 xxtal xg 0 xtal_q1k
 
-.save v(clk) v(xslc.s2) i(vxd)
+.save v(xslc.s2) i(vxd)
 .control
 tran 2n 120u 0 2n uic
 meas tran i0_30 avg i(vxd) from=29u to=31u

@@ -14,8 +14,9 @@ xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 tran 2n 22u 0 2n
 let half = v(vdd)[0] / 2
 set half = $&half
-meas tran t_first when v(clk)=$half rise=96
-meas tran t_last when v(clk)=$half rise=288
+* 128 whole cycles from 12.5 us, after the loop has taken up the oscillation
+meas tran t_first when v(clk)=$half rise=200
+meas tran t_last when v(clk)=$half rise=328
 set t_first = $&t_first
 set t_last = $&t_last
 meas tran i_mean avg i(vdd) from=$t_first to=$t_last

@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each failure met while the first cut was built, with its cause and its fix, and each
-recorded attempt at a row that is still missed. Figures name the run that gave them;
-all of them come from the schematic.
+recorded attempt at a row that is still missed. All figures come from the schematic.
+Where a figure names a bench or a make target, it comes from that run; the others come
+from single-corner runs made while designing, whose decks are not kept.
 
 Simulator and kit
 -----------------

@@ -30,7 +30,7 @@ First review
        amplifier's input; M1 at W/L 800.
      - Rows rneg and amplitude: rneg 313.7 ohm at worst (ff_hot), amplitude 418 to 524 mV. ``make review-crossings`` (rneg hot
        with high capacitance, kick cold with low capacitance, ibias 0.9 to 1.1 uA):
-       rneg 313 ohm hot with high capacitance at 1.0 uA (286 at 0.9 uA, 338 at 1.1 uA); kick at ss, -40 C with low capacitance 523 mV, at tt, -40 C with low capacitance 515 mV, at ff, 1.6 V, 85 C 415 mV; rneg at ff, 1.6 V, 85 C 279 ohm, missed and listed (the slicer's load on xg).
+       rneg 313 ohm hot with high capacitance at 1.0 uA (286 at 0.9 uA, 338 at 1.1 uA); kick at ss, -40 C with low capacitance 473, 523 and 569 mV for ibias of 0.9, 1.0 and 1.1 uA, at tt, -40 C with low capacitance 465, 515 and 564 mV, at ff, 1.6 V, 85 C 415 mV (1.0 uA); rneg at ff, 1.6 V, 85 C 279 ohm, missed and listed (the slicer's load on xg).
    * - R2
      - serious
      - The reference low-pass in the set-point holds I0 near zero for milliseconds
@@ -60,14 +60,15 @@ First review
    * - R5
      - major
      - 26 dB of amplifier gain leaves a 12.6 mV error and a ratio of 0.433.
-     - Two-stage amplifier, 76 to 80 dB of loop gain at 10 Hz.
+     - Two-stage amplifier, 74 to 76 dB of loop gain at 10 Hz (loop bench).
      - Row test_ratio, 20 mismatch samples a corner: 0.386 to 0.418. The testmode bench
        prints vctl, xs and vref in both modes.
    * - R6
      - major
      - The gate's dc level falls while oscillating and reaches -0.2 to -0.4 V at
        ff_hot, past M1's gate-drain rating.
-     - xs at 0.58 V at ff_hot, 0.65 V at tt; amplifier output 0 to vdd - 0.15 V.
+     - xs at 0.58 V at ff_hot and 0.65 V at tt; the amplifier's output reaches 0.03 V
+       (testedge bench); its top end is not measured.
      - kick bench, lowest gate and largest gate-drain voltage: lowest gate 359 mV (ff_hot), largest gate-drain voltage 1.17 V.
    * - R7
      - major

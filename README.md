@@ -4,7 +4,8 @@ PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 rad
 draws about 50 uA (supply bench at tt, schematic) from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
 single NMOS in a Colpitts connection presents at least 300 ohm of negative resistance to
 its 60 ohm motional arm. A dc-coupled bias loop after Rohde senses the core's source
-current, holds it near 13.8 uA through a resistor ratio from the host's 1 uA, and feeds the core's
+current, holds it at about 13.7 uA (startup bench, settled, tt) through a resistor ratio from
+the host's 1 uA, and feeds the core's
 low-frequency noise back to the gate in antiphase. A peak detector reports the amplitude,
 a self-biased slicer gives the clock, and a five-leg mirror sets every current and drops
 the core to 0.4 times its current for the production self-test.
@@ -66,7 +67,8 @@ the pending list with the missed noise_cut.
 The detector's transfer at the kick's amplitude is 0.44 at ff_hot (184 mV for 418 mV),
 0.51 at tt (240 mV for 471 mV) and 0.57 at ss_cold (300 mV for 524 mV). The detector's
 own bench at tt gives 18, 62, 174 and 297 mV for gate amplitudes of 100, 200, 400 and
-600 mV, whatever the gate's dc level.
+600 mV at a gate dc level of 1.0 V, and the same 174 mV for 400 mV with the dc level at
+0.6 V or at 1.45 V.
 
 ## Using it
 
