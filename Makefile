@@ -1,16 +1,33 @@
 # PICXO runs. Every target works from the project root; outputs go under build/.
 
 CONFIG := signoff/picxo.toml
+CORNERS := tt ss_cold ff_hot ff_hot_low_supply
 CORNER ?= tt
 BENCH ?= clock
 
-.PHONY: test signoff pending unit sim clock-tt blocks review review-loop review-startup review-noise review-crossings
+.PHONY: test signoff pending unit sim clock-tt blocks layout review review-loop review-startup review-noise review-crossings review-xg review-noise-shares
 
-test: unit signoff pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# whole sign-off, every bench at every corner
-signoff:
-	signoff run $(CONFIG)
+test: unit layout signoff pending
+
+DRAWN := picxo_colpitts picxo_bias_loop
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# drawn blocks: each script runs in its own folder and leaves NAME.gds there
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/magic/$*
+	mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	cp build/magic/$*/$*.gds $@
+
+# whole sign-off of every configuration; a failed one fails the target after the rest have run
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -26,7 +43,7 @@ sim:
 
 # block benches of the mirror, detector and slicer, every corner
 blocks:
-	for c in tt ss_cold ff_hot; do \
+	for c in $(CORNERS); do \
 	  signoff sim benches/blocks.toml mirror --corner $$c --samples 20 -j 1 --out build/blocks/mirror_$$c; \
 	  signoff sim benches/blocks.toml detector --corner $$c --out build/blocks/detector_$$c; \
 	  signoff sim benches/blocks.toml slicer --corner $$c --out build/blocks/slicer_$$c; \
@@ -37,7 +54,7 @@ clock-tt:
 	signoff sim $(CONFIG) clock --corner tt --out build/sim/clock_tt
 
 # review runs outside CI; results go to doc/design_review.rst
-review: review-loop review-startup review-noise review-crossings
+review: review-loop review-startup review-noise review-crossings review-xg review-noise-shares
 
 # R4: phase margin with Rg as 1, 3, 10 and 30 segments
 review-loop:
@@ -50,7 +67,7 @@ review-loop:
 
 # R2: ibias 50 us after the supply ramp; the test edge is the testedge bench
 review-startup:
-	for c in tt ss_cold ff_hot; do \
+	for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) startup --corner $$c --at ibias_delay=50u --out build/review/late_ibias_$$c; \
 	done
 
@@ -71,3 +88,15 @@ review-crossings:
 	  signoff sim build/review/crossings/review.toml kick --corner $$c --at ibias=0.9u,1u,1.1u --out build/review/crossings/kick_$$c; \
 	done
 	signoff sim build/review/crossings/review.toml kick --corner ff_hot_lowvdd --out build/review/crossings/kick_ff_hot_lowvdd
+
+# V1: real part of the admittance each block presents at xg at 16 MHz, at rest
+review-xg:
+	for c in $(CORNERS); do \
+	  signoff sim benches/review.toml xg_load --corner $$c --out build/review/xg_load_$$c; \
+	done
+
+# V8: each contributor's share of the core current noise, closed and opened
+review-noise-shares:
+	for c in $(CORNERS); do \
+	  signoff sim benches/review.toml loopnoise_shares --corner $$c --out build/review/noise_shares_$$c; \
+	done

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Rising edges of a clock written by ngspice's wrdata: cycle count in a window, and
-the time after which every period stays within a tolerance of the final one."""
+"""Edges of a clock written by ngspice's wrdata: cycle count and duty cycle in a window,
+and the time after which every period stays within a tolerance of the final one."""
 
 import argparse
 import os
@@ -34,6 +34,25 @@ def rising_edges(times, values, level):
             share = (level - before) / (after - before)
             edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return edges
+
+
+def falling_edges(times, values, level):
+    inverted = [-value for value in values]
+    return rising_edges(times, inverted, -level)
+
+
+def duty_cycle(rises, falls, start, stop):
+    # high time over period, summed over the whole cycles that start in the window
+    rises = [edge for edge in rises if start <= edge < stop]
+    if len(rises) < 2:
+        raise ValueError("fewer than two rising edges in the window")
+    high = 0.0
+    for earlier, later in zip(rises, rises[1:]):
+        fall = next((edge for edge in falls if earlier < edge < later), None)
+        if fall is None:
+            raise ValueError(f"no falling edge between the rising edges at {earlier:.4e} and {later:.4e} s")
+        high += fall - earlier
+    return high / (rises[-1] - rises[0])
 
 
 def count_cycles(edges, start, stop):
@@ -89,6 +108,9 @@ def main(argv=None):
         if args.stop > times[-1] or args.start < times[0]:
             raise ValueError("count window lies outside the simulated time")
         print(f"{args.prefix}cycles = {count_cycles(edges, args.start, args.stop)}")
+        falls = falling_edges(times, values, threshold(args.level))
+        duty = duty_cycle(edges, falls, args.start, args.stop)
+        print(f"{args.prefix}duty_pct = {100 * duty:.2f}")
     else:
         when, final = settle_time(edges, args.tolerance, args.final)
         print(f"{args.prefix}clock_us = {when * 1e6:.3f}")

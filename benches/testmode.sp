@@ -1,7 +1,9 @@
 * testmode: core current at xd in normal and test mode, one mismatch sample
 * Both readings come from one transient from power-up, because the reference
 * filter's pseudo-resistor leaves vreff undefined in a dc operating point: the
-* fast-settle switch sets it, as it does on the chip.
+* fast-settle switch sets it, as it does on the chip. Normal mode is read at
+* 95 us, because at ss_cold the loop still recovers from its power-up overshoot
+* at 60 us.
 .param vdd=1.8
 .param mc_mm_switch=1
 .include cells/picxo_core.spice
@@ -9,7 +11,7 @@
 vdd vdd 0 pwl 0 0 1u {vdd}
 vxd vdd xd 0
 ihost vdd ibias pwl 0 0 1n 0 1u 1u
-vtest tsrc 0 pwl 0 0 60u 0 60.001u {vdd}
+vtest tsrc 0 pwl 0 0 100u 0 100.001u {vdd}
 xcore xg xd iref ib_amp vdd 0 picxo_core
 xbias ibias test iref ib_amp ib_det ib_slc vdd 0 picxo_mirror
 xdet xg amp amp_ref ib_det vdd 0 picxo_detector
@@ -17,23 +19,23 @@ xslc xg clk ib_slc vdd 0 picxo_slicer
 
 .save i(vxd) v(vdd) v(test) v(xcore.vctl) v(xcore.xs) v(xcore.vref) v(xcore.xloop.vreff)
 .control
-tran 20n 140u 0 100n uic
-meas tran i_norm avg i(vxd) from=55u to=60u
-meas tran i_test avg i(vxd) from=135u to=140u
-meas tran i_test_32 avg i(vxd) from=91u to=93u
-meas tran vctl_norm avg v(xcore.vctl) from=55u to=60u
-meas tran vctl_test avg v(xcore.vctl) from=135u to=140u
-meas tran xs_norm avg v(xcore.xs) from=55u to=60u
-meas tran xs_test avg v(xcore.xs) from=135u to=140u
-meas tran vref_norm avg v(xcore.vref) from=55u to=60u
-meas tran vref_test avg v(xcore.vref) from=135u to=140u
-meas tran vreff_test avg v(xcore.xloop.vreff) from=135u to=140u
-meas tran test_pin avg v(test) from=135u to=140u
+tran 20n 180u 0 100n uic
+meas tran i_norm avg i(vxd) from=95u to=100u
+meas tran i_test avg i(vxd) from=175u to=180u
+meas tran i_test_32 avg i(vxd) from=131u to=133u
+meas tran vctl_norm avg v(xcore.vctl) from=95u to=100u
+meas tran vctl_test avg v(xcore.vctl) from=175u to=180u
+meas tran xs_norm avg v(xcore.xs) from=95u to=100u
+meas tran xs_test avg v(xcore.xs) from=175u to=180u
+meas tran vref_norm avg v(xcore.vref) from=95u to=100u
+meas tran vref_test avg v(xcore.vref) from=175u to=180u
+meas tran vreff_test avg v(xcore.xloop.vreff) from=175u to=180u
+meas tran test_pin avg v(test) from=175u to=180u
 let ratio = i_test / i_norm
 let ratio_32us = i_test_32 / i_norm
 let i0_norm_ua = 1e6 * i_norm
 let i0_test_ua = 1e6 * i_test
-let filter_residual_mv = 1000 * (vreff_test - vref_test)
+let filter_residual_mv = 1000 * abs(vreff_test - vref_test)
 if i0_norm_ua < 1 or test_pin < 0.9 * v(vdd)[length(v(vdd)) - 1]
   echo "testmode: the run did not reach the two modes"
   quit 1

@@ -24,6 +24,17 @@ def square(frequency, stop, step, start_period=None, settle_at=None, high=1.8):
     return times, values
 
 
+def pulses(frequency, duty, stop, step, high=1.8):
+    times, values = [], []
+    time = 0.0
+    while time <= stop:
+        phase = (time * frequency) % 1.0
+        values.append(high if phase < duty else 0.0)
+        times.append(time)
+        time += step
+    return times, values
+
+
 @contextlib.contextmanager
 def wave_file(text):
     with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
@@ -100,6 +111,42 @@ class Edges(unittest.TestCase):
                                                    "--start", "0", "--stop", "2e-6"]), 0)
 
 
+class Duty(unittest.TestCase):
+    def duty(self, fraction):
+        times, values = pulses(16e6, fraction, 4e-6, 0.25e-9)
+        rises = clock_edges.rising_edges(times, values, 0.9)
+        falls = clock_edges.falling_edges(times, values, 0.9)
+        return clock_edges.duty_cycle(rises, falls, 1e-6, 3e-6)
+
+    def test_known_duty_both_ways(self):
+        # unequal values, so a swapped edge or sign reads 0.7 for 0.3
+        self.assertAlmostEqual(self.duty(0.3), 0.3, delta=0.005)
+        self.assertAlmostEqual(self.duty(0.7), 0.7, delta=0.005)
+
+    def test_falling_edges_found(self):
+        times = [0.0, 1.0, 2.0, 3.0, 4.0]
+        values = [1.8, 0.0, 1.8, 0.0, 1.8]
+        self.assertEqual(clock_edges.falling_edges(times, values, 0.9), [0.5, 2.5])
+
+    def test_missing_falling_edge_fails(self):
+        with self.assertRaises(ValueError):
+            clock_edges.duty_cycle([1.0, 2.0, 3.0], [1.5], 0.0, 4.0)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(ValueError):
+            clock_edges.duty_cycle([1.0], [1.5], 0.0, 4.0)
+
+    def test_printed_with_the_count(self):
+        times, values = pulses(16e6, 0.4, 4e-6, 0.25e-9)
+        text = "".join(f"{time:.6e} {value}\n" for time, value in zip(times, values))
+        with wave_file(text) as path:
+            result = subprocess.run([sys.executable, SCRIPT, path, "--level", "0.9", "cycles",
+                                     "--start", "1e-6", "--stop", "3e-6"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("cycles = 32", result.stdout)
+        self.assertIn("duty_pct = 40.0", result.stdout)
+
+
 class Threshold(unittest.TestCase):
     def test_half_vdd(self):
         os.environ["SIGNOFF_VDD"] = "1.6"
@@ -115,9 +162,11 @@ class Threshold(unittest.TestCase):
                 os.environ["SIGNOFF_VDD"] = saved
 
 
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "clock_edges.py")
+
+
 def clock_edges_exit(argv):
-    script = os.path.join(os.path.dirname(__file__), "..", "benches", "clock_edges.py")
-    return subprocess.run([sys.executable, script] + argv, capture_output=True).returncode
+    return subprocess.run([sys.executable, SCRIPT] + argv, capture_output=True).returncode
 
 
 if __name__ == "__main__":
