@@ -27,19 +27,19 @@ xd vdd start_fixture
 + v(xa.xcore.xloop.vreff) v(xb.xcore.xloop.vreff) v(xc.xcore.xloop.vreff) v(xd.xcore.xloop.vreff)
 + v(xa.xcore.xloop.settle) v(xb.xcore.xloop.settle) v(xc.xcore.xloop.settle) v(xd.xcore.xloop.settle)
 .control
-tran 20n 120u 0 100n uic
+tran 20n 160u 0 100n uic
 let res_a = v(xa.xcore.xloop.vreff) - v(xa.xcore.vref)
-meas tran mres_a avg res_a from=110u to=120u
-meas tran msw_a max v(xa.xcore.xloop.settle) from=110u to=120u
+meas tran mres_a avg res_a from=150u to=160u
+meas tran msw_a max v(xa.xcore.xloop.settle) from=150u to=160u
 let res_b = v(xb.xcore.xloop.vreff) - v(xb.xcore.vref)
-meas tran mres_b avg res_b from=110u to=120u
-meas tran msw_b max v(xb.xcore.xloop.settle) from=110u to=120u
+meas tran mres_b avg res_b from=150u to=160u
+meas tran msw_b max v(xb.xcore.xloop.settle) from=150u to=160u
 let res_c = v(xc.xcore.xloop.vreff) - v(xc.xcore.vref)
-meas tran mres_c avg res_c from=110u to=120u
-meas tran msw_c max v(xc.xcore.xloop.settle) from=110u to=120u
+meas tran mres_c avg res_c from=150u to=160u
+meas tran msw_c max v(xc.xcore.xloop.settle) from=150u to=160u
 let res_d = v(xd.xcore.xloop.vreff) - v(xd.xcore.vref)
-meas tran mres_d avg res_d from=110u to=120u
-meas tran msw_d max v(xd.xcore.xloop.settle) from=110u to=120u
+meas tran mres_d avg res_d from=150u to=160u
+meas tran msw_d max v(xd.xcore.xloop.settle) from=150u to=160u
 let low_open_mv = 1000 * abs(mres_a)
 echo "residual_low_open_mv = $&low_open_mv"
 let high_open_mv = 1000 * abs(mres_b)

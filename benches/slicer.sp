@@ -5,7 +5,7 @@ picxo_slicer testbench
 
 * xg source, mirror sink and clock load around one slicer
 .subckt slicer_fixture vdd vss amp=0.08
-vsig src vss sin({vxg} {amp} 16meg {tin} 0 0) ac 1
+vsig src vss sin({vxg} {amp} 16meg {tin} 0 0)
 rsrc src xg 2k
 cxg xg vss 2p
 xdut xg clk ib_slc vdd vss picxo_slicer
@@ -16,97 +16,65 @@ iref vss gsink pwl(0 0 1u 1u)
 rref vss gsink 100meg
 .ends slicer_fixture
 
-* 80 mV, 500 mV and no input, each on its own supply
+* 80, 200 and 600 mV peak at xg, each on its own supply
 vdd80 vdd80 0 pwl(0 0 1u {vdd})
-vdd500 vdd500 0 pwl(0 0 1u {vdd})
-vdd0 vdd0 0 pwl(0 0 1u {vdd})
-xa vdd80 0 slicer_fixture amp=0.08
-xb vdd500 0 slicer_fixture amp=0.5
-xz vdd0 0 slicer_fixture amp=0
+vdd200 vdd200 0 pwl(0 0 1u {vdd})
+vdd600 vdd600 0 pwl(0 0 1u {vdd})
+x80 vdd80 0 slicer_fixture amp=0.08
+x200 vdd200 0 slicer_fixture amp=0.2
+x600 vdd600 0 slicer_fixture amp=0.6
 
+.save v(vdd80) v(x80.clk) v(x200.clk) v(x600.clk) i(vdd80) i(vdd200) i(vdd600)
 .control
-tran 0.2n 5.6u 0 0.4n
+tran 0.2n 6.4u 0 0.2n
 
-let t0 = 3.5u
-let t1 = 5.5u
+let t0 = 4u
+let t1 = 6u
 let vsup = vdd80[length(vdd80)-1]
 let vmid = vsup/2
+let vlow = 0.1*vsup
+let vhigh = 0.9*vsup
 let nm = length(time)-1
 let nm0 = length(time)-2
-let win = (time ge t0) and (time le t1)
+let step = time[1,$&nm] - time[0,$&nm0]
+let win = (time ge t0) and (time lt t1)
 let win1 = win[1,$&nm]
 
-* clk edges in the 2 us window
-let hi = v(xa.clk) gt vmid
-let rise = hi[1,$&nm]*(1-hi[0,$&nm0])*win1
-let fall = (1-hi[1,$&nm])*hi[0,$&nm0]*win1
-let edges_80 = mean(rise)*length(rise)
-let falls_80 = mean(fall)*length(fall)
-let hi = v(xb.clk) gt vmid
-let rise = hi[1,$&nm]*(1-hi[0,$&nm0])*win1
-let fall = (1-hi[1,$&nm])*hi[0,$&nm0]*win1
-let edges_500 = mean(rise)*length(rise)
-let falls_500 = mean(fall)*length(fall)
-let hi = v(xz.clk) gt vmid
-let rise = hi[1,$&nm]*(1-hi[0,$&nm0])*win1
-let fall = (1-hi[1,$&nm])*hi[0,$&nm0]*win1
-let edges_0 = mean(rise)*length(rise) + mean(fall)*length(fall)
-echo "slc_edges_80mv = $&edges_80"
-echo "slc_falls_80mv = $&falls_80"
-echo "slc_edges_500mv = $&edges_500"
-echo "slc_falls_500mv = $&falls_500"
-echo "slc_edges_0mv = $&edges_0"
+foreach amp 80 200 600
+  * clk edges in the 32 periods from t0
+  let hi = v(x{$amp}.clk) gt vmid
+  let rise = hi[1,$&nm]*(1-hi[0,$&nm0])*win1
+  let fall = (1-hi[1,$&nm])*hi[0,$&nm0]*win1
+  let rises = mean(rise)*length(rise)/32
+  let falls = mean(fall)*length(fall)/32
+  echo "slc_rises_per_cycle_{$amp}mv = $&rises"
+  echo "slc_falls_per_cycle_{$amp}mv = $&falls"
 
-* self-bias with no input, end of window
-meas tran bias_in find v(xz.xdut.in) at=5.5u
-meas tran bias_s1 find v(xz.xdut.s1) at=5.5u
-meas tran iquiet avg i(vdd0) from=3.5u to=5.5u
-let idd_quiet = -1e6*iquiet
-echo "slc_bias_in_v = $&bias_in"
-echo "slc_bias_s1_v = $&bias_s1"
-echo "slc_idd_quiet_ua = $&idd_quiet"
-
-* 32 whole cycles from the first rising edge after t0
-* The sentinels stay at -1 when a measure finds nothing, and the figures
-* that rest on them are then not printed.
-let ta1 = -1
-let ta33 = -1
-let tb1 = -1
-let tb33 = -1
-meas tran ta1 when v(xa.clk)=$&vmid rise=1 from=3.5u
-meas tran ta33 when v(xa.clk)=$&vmid rise=33 from=3.5u
-meas tran tb1 when v(xb.clk)=$&vmid rise=1 from=3.5u
-meas tran tb33 when v(xb.clk)=$&vmid rise=33 from=3.5u
-
-if ta33 > 0
-  meas tran clka avg v(xa.clk) from=$&ta1 to=$&ta33
-  meas tran idda avg i(vdd80) from=$&ta1 to=$&ta33
-  let duty_80 = 100*clka/vsup
-  let idd_80 = -1e6*idda
-  echo "slc_duty_80mv_pct = $&duty_80"
-  echo "slc_idd_80mv_ua = $&idd_80"
+  * duty, supply current and edges over 32 whole cycles
+  * The sentinels stay at -1 when a measure finds nothing, and the figures that
+  * rest on them are then not printed.
+  let first = -1
+  let last = -1
+  meas tran first when v(x{$amp}.clk)=$&vmid rise=1 from=$&t0
+  meas tran last when v(x{$amp}.clk)=$&vmid rise=33 from=$&t0
+  if last > 0
+    let span = (time gt first) and (time le last)
+    let inside = span[1,$&nm]
+    let high = mean(hi[1,$&nm]*step*inside)*length(step)
+    let duty = 100*high/(last - first)
+    meas tran iavg avg i(vdd$amp) from=$&first to=$&last
+    let idd = -1e6*iavg
+    meas tran rise_start when v(x{$amp}.clk)=$&vlow rise=16 from=$&t0
+    meas tran rise_end when v(x{$amp}.clk)=$&vhigh rise=1 from=$&rise_start
+    meas tran fall_start when v(x{$amp}.clk)=$&vhigh fall=16 from=$&t0
+    meas tran fall_end when v(x{$amp}.clk)=$&vlow fall=1 from=$&fall_start
+    let rise_ns = 1e9*(rise_end - rise_start)
+    let fall_ns = 1e9*(fall_end - fall_start)
+    echo "slc_duty_{$amp}mv_pct = $&duty"
+    echo "slc_idd_{$amp}mv_ua = $&idd"
+    echo "slc_rise_{$amp}mv_ns = $&rise_ns"
+    echo "slc_fall_{$amp}mv_ns = $&fall_ns"
+  end
 end
-if tb33 > 0
-  meas tran clkb avg v(xb.clk) from=$&tb1 to=$&tb33
-  meas tran iddb avg i(vdd500) from=$&tb1 to=$&tb33
-  let duty_500 = 100*clkb/vsup
-  let idd_500 = -1e6*iddb
-  echo "slc_duty_500mv_pct = $&duty_500"
-  echo "slc_idd_ua = $&idd_500"
-end
-
-* small-signal load on xg at 16 MHz, from the no-input copy on a steady supply
-alter @vdd0[pwl] = [ 0 $&vsup 1u $&vsup ]
-alter @i.xz.iref[pwl] = [ 0 1u 1u 1u ]
-op
-let op_in = v(xz.xdut.in)
-echo "slc_op_in_v = $&op_in"
-ac lin 1 16meg 16meg
-let islc = (v(xz.src)-v(xz.xg))/2k - 2*pi*16meg*2p*j(1)*v(xz.xg)
-let yslc = islc/v(xz.xg)
-let cxg_ff = 1e15*imag(yslc)/(2*pi*16meg)
-let rxg_kohm = 1e-3/real(yslc)
-echo "slc_cxg_ff = $&cxg_ff"
-echo "slc_rxg_kohm = $&rxg_kohm"
 .endc
 .end

@@ -2,10 +2,11 @@
 
 .subckt picxo_bias_loop xs vref vctl iref ib_amp vdd vss
 
-* Iref into Rref, 1:10 off the five mirror legs; long L so the mode change in
+* Iref into Rref, 1:10.5 off the five mirror legs; long L so the mode change in
 * drain voltage leaves the ratio alone, and no wider, so vref follows a test
-* edge within a few us
-xpi0 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* edge within a few us. The diode is 9.5 um against ten 10 um output units: I0
+* 5% up puts the extracted rneg 5% over its limit at ff_hot_low_supply.
+xpi0 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=20 ad=2.755 as=2.755 pd=19.6 ps=19.6
 xpi1 vref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * bias from ib_amp (1 uA)

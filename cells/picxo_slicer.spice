@@ -2,46 +2,114 @@
 .subckt picxo_slicer xg clk ib_slc vdd vss
 
 * bias
-xpd ib_slc ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide so ib_slc stays above 0.3 V at ss_cold
-xpn nb ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy feeding the NMOS diode
-xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA, low Vdsat in the starvers
+xpd ib_slc ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpn nb ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both bias lines are held by a plate, because the output stage kicks them on
+* every clk edge and the starved stages would follow.
+xcib ib_slc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input coupling
-* The bottom plate (c1, met3) is placed on xg, where 2 pF already sits, so its
-* substrate capacitance does not divide the signal at the inverter input.
-xcc in xg sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 54 fF, keeps the series load on xg near 10 fF
-cbp xg vss 8f $ est. bottom plate to substrate, 0.15 of the plate
-
-* self-biased inverter, starved to 2 uA on both sides
-xps1a sp1 ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two 1 uA copies of xpd
-xps1b sp1 ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp1 s1 in sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate keeps the input cap low
-xn1 s1 in sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long so the dead band between starvers shrinks at ff_hot
-xns1a sn1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two 1 uA copies of xnd
-xns1b sn1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcc in xg sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, about half of xg reaches in
+cbp xg vss 4.8f $ est. bottom plate of xcc
 cin in vss 2f $ est. wire
+
+* first stage, starved to 1 uA on both sides
+* The starvers' rails are held by plates, so at 16 MHz the stage has the gm of
+* both devices and its output current turns round at the mean of in.
+xps1 sp1 ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1 s1 in sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so the stage fits in 1.6 V at ss_cold
+xn1 s1 in sn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns1 sn1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsp1 sp1 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcsn1 sn1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Left to the starvers' output resistance, the common level of the two rails
+* took tens of us to settle. A 1 Mohm leg beside each starver sets it within a
+* us.
+xrsp sp1 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+xrsn sn1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+csp1 sp1 vss 13f $ est. half of xrsp
+csn1 sn1 vss 13f $ est. half of xrsn
 cs1 s1 vss 2f $ est. wire
 
-* feedback resistor, about 3 Mohm
-* Kept short on purpose. A 10 Mohm line of xhigh_po carries about 190 fF of
-* its own distributed capacitance and made the loop ring at 1.7 MHz.
-xr1 s1 r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ narrowest width, least capacitance per ohm
-xr2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
-xr3 r2 in vss sky130_fd_pr__res_xhigh_po w=0.35 l=135
+* first tee: in to mean 1.5 Mohm, mean to s1 100 kohm
+* The plate at mean grounds the tee at 16 MHz, so in sees only the long arm and
+* no Miller feedback. Across the short arm s1 follows the stage's current.
+xra1 in ra1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+xra4 ra3 ra4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+xra5 ra4 mean vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
+cra0 in vss 3.9f $ est. poly, 0.15 fF/um
+cra1 ra1 vss 7.8f
+cra2 ra2 vss 7.8f
+cra3 ra3 vss 7.8f
+cra4 ra4 vss 7.8f
+cra5 mean vss 3.9f
+xcm mean vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrb mean s1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+crb s1 vss 2.6f $ est. poly
 
-* gain stage, a replica of the first stage
-* Same devices and current, so its threshold matches the dc level of s1 and
-* the duty cycle stays near 50% at small inputs.
-xps2a sp2 ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xps1a
-xps2b sp2 ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2 s2 s1 sp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xp1
-xn2 s2 s1 sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ replica of xn1
-xns2a sn2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xns1a
-xns2b sn2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cs2 s2 vss 2f $ est. wire
+* second stage, a copy of the first coupled from s1
+* Being the same inverting stage, it undoes the first one's duty error at
+* large inputs (about 3% at 200 mV).
+xcc2 in2 s1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+cbp2 s1 vss 7.5f $ est. bottom plate of xcc2
+cin2 in2 vss 2f $ est. wire
+xps2 sp2 ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 square in2 sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 square in2 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns2 sn2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsp2 sp2 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcsn2 sn2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrsp2 sp2 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+xrsn2 sn2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
+csp2 sp2 vss 13f $ est. half of xrsp2
+csn2 sn2 vss 13f $ est. half of xrsn2
+cs2b square vss 2f $ est. wire
 
-* output inverter
-xpo clk s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up raises the trip to center the duty on the slow s2 edges
-xno clk s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 50 fF in under 1 ns
+* second tee: in2 to mean2 1 Mohm, mean2 to square 100 kohm
+xrc1 in2 rc1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=58
+xrc2 rc1 rc2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=58
+xrc3 rc2 mean2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=58
+crc0 in2 vss 4.35f $ est. poly
+crc1 rc1 vss 8.7f
+crc2 rc2 vss 8.7f
+crc3 mean2 vss 4.35f
+xcm2 mean2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrd mean2 square vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+crd square vss 2.6f $ est. poly
+
+* comparator, square against mean2
+* xnb is 25% wider than xna. The few mV of offset park s2 high and clk low with
+* no input, where the comparator at balance would chatter.
+xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna sense square tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb refer mean2 tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpa sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb refer refer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpa1 flip sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpa2 flip sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb1 s2 refer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb2 s2 refer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnf flip flip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnf2 s2 flip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cs2 s2 vss 1f $ est. wire
+
+* output inverter on rails limited to 4 uA
+* Each clk edge is taken from the rail plates, which the limiters refill
+* between edges.
+xpso rail_p ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcrp rail_p vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xpo clk s2 rail_p vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ hvt, s2 parks only 0.3 V below vdd at ff_hot
+xno clk s2 rail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcrn rail_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xnso rail_n nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cclk clk vss 3f $ est. wire to the pin
+
+* bottom plates on vdd
+* Plates with c1 on vss need no estimate. Those on vdd (xcib, xcsp1, xcsp2,
+* xcrp) and the supply halves of the four legs come to about 350 fF.
+cvdd vdd vss 350f
 .ends picxo_slicer

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each failure met while the first cut was built, with its cause and its fix, and each
-recorded attempt at a row that is still missed. All figures come from the schematic.
-Where a figure names a bench or a make target, it comes from that run; the others come
-from single-corner runs made while designing, whose decks are not kept.
+Each failure met while the core was built and drawn, with its cause and its fix, and each
+recorded attempt at a row that is still missed. Where a figure names a bench or a make
+target, it comes from that run; the others come from single-corner runs made while
+designing, whose decks are not kept. Figures before the section on drawing come from the
+schematic; the rest say whether they come from the schematic or the extracted core.
 
 Simulator and kit
 -----------------
@@ -132,6 +133,69 @@ slicer replaced by its bias load gives 325 ohm, so the slicer costs about 46 ohm
 (14 ohm at ff_hot). A smaller coupling capacitor (30 fF instead of 54 fF) left it at
 276 ohm, so the loss does not come through the coupling path alone; the cause is not
 found yet and the case is on the pending list.
+
+**The test-mode ratio sat high at the fast corners.** The ratio read 0.414 to 0.422
+at ff_hot because xs settled 6 mV above vref in test mode. The second-stage NMOS was
+LVT at l = 1 um against the loads' l = 20 um, so o1 sat 50 mV above n1 to carry the
+same current density, and in test mode (tail at 0.55 V) that left the o1 side of the pair
+only 0.1 V across it (testmode bench, ff_hot). It is W/L 12 at l = 4 um now, and o1 sits
+within 10 mV of n1 at every corner. The same runs showed that at ss_cold the loop was
+still recovering from its power-up overshoot when normal mode was read at 55 to 60 us,
+which put xs 24 mV above vref and the ratio low (0.391 to 0.398). The bench now raises
+test at 100 us. The ratio is then 0.402 to 0.409 over 20 samples at each of the four
+corners, and 0.403 to 0.409 with the second draw (seed 7) at ff_hot (schematic,
+testmode bench). The rest of the offset from 0.400 is the Iref mirror, whose output
+device sees 0.34 V more across it in test mode.
+
+Drawing the core
+----------------
+
+**Fingers and latch-up.** The amplifier's pair and loads were first drawn with 40 um
+fingers. The middle of each diffusion then lay more than 15 um from a tap, which the
+kit's latch-up rules (LU.2, LU.3) refuse. Both are drawn with 20 um fingers between tap
+lines now, in ABBA rows with a dummy at each end.
+
+**The Rg line capacitance was counted twice.** The first schematic put an estimated
+22 fF at each Rg node. The kit's res_xhigh_po model already places about 21 fF of each
+segment's capacitance to the substrate at its two ends (tt), so the line carried twice
+its capacitance and the loop's phase margin read about 10 degrees low (67 to 69 degrees
+against 78 to 79 degrees without the estimates, loop bench, tt and ss_cold). The
+estimates are gone with the other wire loads, which extraction now gives.
+
+**Magic counts part of each MIM twice.** A lone 28.8 um MIM unit extracted on its own
+gains 72.9 fF between its plates (4.4%), and a 20 um unit 35.8 fF: metal4 over metal3
+across the plate is counted on top of the device. C1, C2, Cf, Cc and the hold therefore
+read 2 to 4.5% high in every extracted run, which makes the extracted negative
+resistance slightly pessimistic. It is left as extracted.
+
+**The p-well junctions are capacitance only.** Magic does not extract the p-well to
+deep n-well junction of M1, the drain-drop device or the start-up diodes as a device,
+only as capacitance to vdd (xs 29.6 fF, drain 14.4 fF, rg8 11.3 fF, vctl 10.5 fF). The
+schematic shows no diode there either, so LVS compares like with like.
+
+**The pair's well loads xs.** The extracted bias loop puts 1.22 pF on the pair's tail,
+mostly the n-well junction of the 2 x 2560 um2 pair, against an estimate of 20 fF. With
+the extra routing at xg and xs, the whole circuit's rneg at ff_hot_low_supply falls from
+302.9 ohm on the schematic to 271.0 ohm on the extracted core (rneg bench, old slicer),
+and the kicked amplitude at ss_cold from 557 to 506 mV (kick bench).
+
+**The hold released the filter while the loop was still slewing.** The hold_start bench
+found a residual of 2.7 to 4.1 mV between the filtered and unfiltered vref at ss_cold
+110 us after power-up (0.2 to 0.4 mV elsewhere). The loop at ss_cold overshoots after
+power-up and xs still rises at 13 V/ms when the comparator balances. The pair's gate
+capacitance couples that ramp into vref through the closed switch (about 35 nA), and the
+hold let go 45 us after the ramp with the coupled offset stored on the filter. The hold's
+sink now carries 0.05 uA (xnb0 twice as wide), so the switch opens about 115 us after
+the ramp at ss_cold on the extracted core, after the loop has settled; the residual there
+is 0.11 mV (hold_start bench, extracted core).
+
+**The late-ibias run at ff_hot.** The run with ibias 50 us after the supply stopped at
+51.0 us with "timestep too small" at vdd's branch, on the first cut's cells. That time
+is the breakpoint where ibias's ramp ends, while the old slicer's first stage woke (its
+nodes moved fastest there). Nothing in the circuit pulls a node off its rails at that
+point, and the same run on the drawable schematic (fixed-width resistors, MIM arrays)
+completed with no other change (clock steady 58 us after ibias, ff_hot). The run now
+completes at all four corners (design review, V3).
 
 Recorded attempts at missed rows
 --------------------------------

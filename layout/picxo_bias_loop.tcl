@@ -6,7 +6,7 @@ set size(pair)  {pfet_01v8_lvt 20 8 2}     ;# unit of xpa1, xpa2: eight each
 set size(load)  {nfet_01v8_lvt 20 20 2}    ;# unit of xna1, xna2: four each
 set size(cpair) {pfet_01v8_lvt 10 4 2}     ;# unit of xpc1, xpc2: two each
 set size(cload) {nfet_01v8_lvt 5 10 2}     ;# xnc1 to xnc4
-set size(xpi0)  {pfet_01v8_lvt 10 20 1}
+set size(xpi0)  {pfet_01v8_lvt 9.5 20 1}
 set size(xpi1)  {pfet_01v8_lvt 10 20 5}    ;# two halves, either side of xpi0
 set size(xpb6)  {pfet_01v8_lvt 4 2 1}
 set size(xpb0)  {pfet_01v8_lvt 4 2 2}
@@ -482,6 +482,7 @@ lassign $size(xpi0) type w l nf0
 row xpi0 $type $w $l $x $y6 [list xpi0 $nf0]
 wire xpi0 {iref vdd} [lrepeat $nf0 iref] c56 c6
 set x [expr {[sx xpi0 $nf0] + 1.6}]
+lassign $size(xpi1) type w l nf
 row xpi1b $type $w $l $x $y6 [list xpi1b $nf]
 wire xpi1b [lrange {vref vdd vref vdd vref vdd vref vdd vref vdd vref} 0 $nf] [lrepeat $nf iref] c56 c6
 set x6e [sx xpi1b $nf]
