@@ -43,5 +43,6 @@ let dc_gain_db = g_1hz
 let gain_0p01hz_db = g_slow
 echo "dc_gain_db = $&dc_gain_db"
 echo "gain_0p01hz_db = $&gain_0p01hz_db"
+rusage time
 .endc
 .end

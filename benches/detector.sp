@@ -144,6 +144,7 @@ let det_rin_mohm = 1e-6/real(admittance)
 
 echo "det_cin_ff = $&det_cin_ff"
 echo "det_rin_mohm = $&det_rin_mohm"
+rusage time
 .endc
 
 .end

@@ -204,5 +204,6 @@ if index = 10 & mean(checks) = 1
 else
   echo "mirror bench: an operating point check failed ($op_ok)"
 end
+rusage time
 .endc
 .end

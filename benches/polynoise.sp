@@ -27,5 +27,6 @@ echo "high_po_noise_ratio = $&ratio_high_po"
 noise v(nxh) ixh lin 1 1e3 1e3
 let ratio_xhigh_po = onoise_spectrum / ($ideal * sqrt($r_xh / 100k))
 echo "xhigh_po_noise_ratio = $&ratio_xhigh_po"
+rusage time
 .endc
 .end

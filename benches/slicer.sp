@@ -76,5 +76,6 @@ foreach amp 80 200 600
     echo "slc_fall_{$amp}mv_ns = $&fall_ns"
   end
 end
+rusage time
 .endc
 .end

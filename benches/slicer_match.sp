@@ -36,5 +36,6 @@ if last > 0
   let duty_200_pct = 100*high/(last - first)
   echo "duty_200_pct = $&duty_200_pct"
 end
+rusage time
 .endc
 .end

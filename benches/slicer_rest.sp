@@ -58,5 +58,6 @@ let g_xg_us = 1e6*real(y)
 let c_xg_ff = 1e15*imag(y)/(2*pi*16meg)
 echo "g_xg_us = $&g_xg_us"
 echo "c_xg_ff = $&c_xg_ff"
+rusage time
 .endc
 .end

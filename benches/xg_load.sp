@@ -50,5 +50,6 @@ echo "g_slc_us = $&g_slc_us"
 echo "c_slc_ff = $&c_slc_ff"
 echo "g_amp_xs_us = $&g_amp_xs_us"
 echo "c_amp_xs_ff = $&c_amp_xs_ff"
+rusage time
 .endc
 .end

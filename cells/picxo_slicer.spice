@@ -81,29 +81,37 @@ xcm2 mean2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrd mean2 square vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
 crd square vss 2.6f $ est. poly
 
-* comparator, square against mean2
-* xnb is 25% wider than xna. The few mV of offset park s2 high and clk low with
-* no input, where the comparator at balance would chatter.
-xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xna sense square tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb refer mean2 tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpa sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb refer refer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpa1 flip sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpa2 flip sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb1 s2 refer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb2 s2 refer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnf flip flip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnf2 s2 flip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* comparator, square against mean2, 2 uA tail
+* xna is 25% wider than xnb. The few mV of offset park s2 low and clk low with
+* no input, where the comparator at balance would chatter. Loads and mirrors at
+* 1/1, as their mismatch sets s2's rise against its fall.
+xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xna sense square tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb refer mean2 tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb refer refer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa1 flip sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2 flip sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb1 s2 refer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb2 s2 refer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf flip flip vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf2 s2 flip vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cs2 s2 vss 1f $ est. wire
+
+* buffer, so that s2 drives one small gate and its edges stay fast
+* Driving the output pair directly, s2's slow edges met that pair's threshold
+* mismatch: duty 41.9% at 200 mV in one ss_cold sample, 50.9% with the buffer.
+xpbf s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnbf s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cs2b2 s2b vss 1f $ est. wire
 
 * output inverter on rails limited to 4 uA
 * Each clk edge is taken from the rail plates, which the limiters refill
 * between edges.
 xpso rail_p ib_slc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcrp rail_p vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xpo clk s2 rail_p vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ hvt, s2 parks only 0.3 V below vdd at ff_hot
-xno clk s2 rail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpo clk s2b rail_p vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ hvt, kept from the unbuffered cut
+xno clk s2b rail_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcrn rail_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xnso rail_n nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cclk clk vss 3f $ est. wire to the pin

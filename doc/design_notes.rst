@@ -56,8 +56,8 @@ refused the file as "time does not increase". It now refuses only time that runs
 backwards, and its unit tests carry both cases.
 
 **A late ibias at ff_hot stops the transient.** The same review run at ff_hot stopped at
-51 us, as ibias arrived, with "timestep too small" at vdd's branch. No figure came of it,
-and the cause is not found yet.
+51 us, as ibias arrived, with "timestep too small" at vdd's branch. Its cause and the run
+that went through are under "Drawing the core" below.
 
 **MIM plate orientation in the first slicer and detector.** The block briefs gave c0 as
 the bottom plate. In the kit c0 is the top plate (capm) and c1 the bottom (met3). The
@@ -71,15 +71,15 @@ Blocks
 ------
 
 **Slicer feedback resistor.** A 10 Mohm res_xhigh_po feedback line made the self-biased
-first stage ring at 1.7 MHz with no input, through the line's own capacitance. It is
-3 Mohm now, and the slicer bench settles with no input at every corner.
+first stage ring at 1.7 MHz with no input, through the line's own capacitance. The first
+cut took it down to 3 Mohm; the slicer that replaced it (below) has no such line.
 
 **Slicer at small inputs.** The slicer's own bench gives one clk edge pair a cycle from
 80 mV to 500 mV at every corner, but its duty cycle at 80 mV is 66.7% at ss_cold (47 to
 52% elsewhere), because the starved first stage has only 3 to 7 uS there. With no input
 it sits near mid-rail and draws 37 uA at ff_hot (8 uA at tt), which adds to the start-up
-current until the crystal rings. Both are open weaknesses of the first cut; no row of
-the specification covers them.
+current until the crystal rings. Both were weaknesses of the first cut, and the slicer
+was rebuilt for them (below).
 
 **Mirror release glitch.** When test falls, the three off legs' gates share charge with
 the ibias line, and every mirror output dips by about 60% for about 1 us (mirror bench,
@@ -131,8 +131,8 @@ drop costs 8 ohm of rneg at ff_hot (321 to 314 ohm); with 5 pF of bypass it cost
 reads rneg at 279 ohm at ff, 1.6 V, 85 C with low capacitance. The same run with the
 slicer replaced by its bias load gives 325 ohm, so the slicer costs about 46 ohm there
 (14 ohm at ff_hot). A smaller coupling capacitor (30 fF instead of 54 fF) left it at
-276 ohm, so the loss does not come through the coupling path alone; the cause is not
-found yet and the case is on the pending list.
+276 ohm, so the loss does not come through the coupling path alone. The cause and the fix
+follow.
 
 **The test-mode ratio sat high at the fast corners.** The ratio read 0.414 to 0.422
 at ff_hot because xs settled 6 mV above vref in test mode. The second-stage NMOS was
@@ -146,6 +146,30 @@ test at 100 us. The ratio is then 0.402 to 0.409 over 20 samples at each of the 
 corners, and 0.403 to 0.409 with the second draw (seed 7) at ff_hot (schematic,
 testmode bench). The rest of the offset from 0.400 is the Iref mirror, whose output
 device sees 0.34 V more across it in test mode.
+
+**The slicer's first stage looked inductive at xg.** An AC run of each block's
+admittance at xg at 16 MHz (``make review-xg``, xg_load bench, schematic) put the first
+cut's slicer at rest at 3.77 uS at ff_hot_low_supply, against 0.64 uS for the Rg line and
+0.38 uS for the detector. Its resistor-fed inverter had its full gain at mid-rail, and
+through the feedback resistor and the stage's own output pole its input turned inductive
+(-1.7 fF), so the coupling capacitor in series neared a series resonance. The new slicer
+starves its first stage on both sides with their rails held by plates, and biases it
+through a tee (1.5 Mohm to a plate, 100 kohm to the output), so the input sees the long
+arm alone and no Miller feedback. It presents 0.23 uS and 18 fF at the same corner
+(slicer_rest bench, 0.22 to 0.28 uS over the four corners). A second copy of the stage,
+coupled from the first, undoes the first one's duty error, and a comparator with a
+deliberate offset parks clk low with no input. At rest the slicer now draws 9.5 to
+11.3 uA (slicer_rest bench, four corners), against 37 uA more than tt at ff_hot before.
+
+**The slicer's duty cycle under mismatch.** The first comparator drove the output pair
+directly. Over 20 mismatch samples at ss_cold its duty cycle at 200 mV read 41.9 to
+55.1% (slicer_match bench, sigma 3.5%). Probing one sample stage by stage put 4 points
+of it in the comparator and 3 in the output pair: s2's slow edges (a 1 uA tail into
+0.5/0.5 mirrors) met the output pair's threshold mismatch. Making the pair larger made
+it worse (34.6% in that sample), because it slowed s2 further. The comparator's loads and
+mirrors are 1/1 now with a 2 uA tail, and a minimum inverter buffers s2, so the same
+sample reads 50.9% and the 20 samples 45.2 to 51.1% (sigma 1.45%). The tail at 1 uA left
+one sample at 42.4%, so it stays at 2 uA, which costs about 3 uA at every corner.
 
 Drawing the core
 ----------------
@@ -192,10 +216,12 @@ is 0.11 mV (hold_start bench, extracted core).
 **The late-ibias run at ff_hot.** The run with ibias 50 us after the supply stopped at
 51.0 us with "timestep too small" at vdd's branch, on the first cut's cells. That time
 is the breakpoint where ibias's ramp ends, while the old slicer's first stage woke (its
-nodes moved fastest there). Nothing in the circuit pulls a node off its rails at that
-point, and the same run on the drawable schematic (fixed-width resistors, MIM arrays)
-completed with no other change (clock steady 58 us after ibias, ff_hot). The run now
-completes at all four corners (design review, V3).
+nodes moved fastest there). The cause was not isolated further: the same run on the
+drawable schematic (fixed-width resistors, MIM arrays) completed with no other change,
+and with the extracted core and the new slicer ``make review-startup`` completes at all
+four corners. The clock is steady 41.1 us after ibias at tt, 50.0 us at ss_cold, 54.1 us
+at ff_hot and 58.8 us at ff_hot_low_supply (91.1 to 108.8 us from the supply ramp), with
+I0 at 14.4 to 14.6 uA 30 us after ibias except at ss_cold (9.9 uA).
 
 Recorded attempts at missed rows
 --------------------------------

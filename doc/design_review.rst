@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed twice by reading, before any circuit was built: once for the
 first plan (cases R1 to R10) and once more for the plan as fixed (cases S1 to S6). The
-table keeps each failing case, its severity, the fix or the reason for none, and the
-test or run that covers it, with the result of that run. Every result comes from the
-schematic with estimated wire loads; no layout exists yet. A run named ``make review-*``
-is a make target outside CI, and a row name is a row of ``signoff run``, whose last run
-gave the figure quoted (worst corner first).
+first cut was then reviewed as built (cases V1 to V8). Each table keeps each failing
+case, its severity, the fix or the reason for none, and the test or run that covers it,
+with the result of that run. The first two tables quote the runs made when each case was
+closed, on the first cut's schematic with estimated wire loads. The third quotes the
+last whole run of ``make test`` (2026-12-24), in which picxo_colpitts and
+picxo_bias_loop are simulated from their extracted layouts and the other blocks from
+their schematics. A run named ``make review-*`` is a make target outside CI, and a row
+name is a row of ``signoff run``.
 
 First review
 ------------
@@ -39,7 +42,7 @@ First review
        after balance (0.1 uA into 4 pF, about 40 us by calculation); Iref of 10 uA into Rref = 60 kohm, so C_f charges in
        3 us through it.
      - Row startup: 19.8 to 42.4 us (ss_cold). ``make review-startup`` (ibias 50 us late):
-       at tt I0 is 13.9 uA 30 us after ibias and the clock settles 30 us after it (80.2 us from the ramp); at ss_cold 10.1 uA and 43.5 us (93.5 us from the ramp, read again after the edge reader was mended to accept a repeated time point); at ff_hot the transient stopped at 51 us with 'timestep too small' at vdd's branch, so that run gave no figure and is not mended yet. The test edge is the testedge bench (rows test_edge_residual
+       at tt I0 is 13.9 uA 30 us after ibias and the clock settles 30 us after it (80.2 us from the ramp); at ss_cold 10.1 uA and 43.5 us (93.5 us from the ramp, read again after the edge reader was mended to accept a repeated time point); at ff_hot the transient first stopped at 51 us with 'timestep too small' at vdd's branch; it now completes at all four corners (V3). The test edge is the testedge bench (rows test_edge_residual
        and the testmode ratio, read 80 us after the edge): residual 0.02 to 0.10 mV, ratio 0.386 to 0.418.
    * - R3
      - serious
@@ -148,3 +151,99 @@ Second review
        gate-drain voltage past 1.95 V at ff_hot.
      - M1's drain sits one LVT diode (about 0.3 V) below the xd pin, bypassed by 20 pF; the amplifier's output already reaches 0.03 V, so its range was not widened.
      - Own row test_edge_vgd: 1.65 V at ff_hot, with the gate at -76 mV for the 60 us simulated. Fixed for the 60 us after the edge; the ms that the crystal takes to reach its test-mode amplitude are not simulated..
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - V1
+     - serious
+     - rneg at ff, 1.6 V, 85 C with low passives was 278.8 ohm, and 271.0 ohm once the
+       core was extracted, against 300.
+     - The corner ff_hot_low_supply was added to every row. ``make review-xg`` (xg_load
+       bench, schematic) put the loss in the first cut's slicer, which at rest presented
+       3.77 uS at xg and looked inductive through its self-biased first stage. The
+       slicer was rebuilt with a first stage starved on both sides and biased through a
+       tee, so its input sees no Miller feedback (design notes, Blocks). The Iref
+       mirror's ratio went from 1:10 to 1:10.5 (its diode at w = 9.5 um), which
+       raises I0 by 5% against the extracted core's added capacitance at xs.
+     - Row rneg: 322.7 ohm at ff_hot_low_supply, 325.9 at ff_hot, 387.6 at tt, 468.9 at
+       ss_cold (extracted core). Row amplitude at ss_cold 534.8 mV, against 524 mV
+       before and 600 at most. ``make review-xg`` at ff_hot_low_supply: slicer 0.23 uS
+       and 17.8 fF, detector 0.38 uS and 28.4 fF, Rg line -0.28 uS, amplifier through
+       xs -1.46 uS and 3.53 pF, the core's own divider -28.9 uS (schematic). Fixed.
+   * - V2
+     - major
+     - test_ratio read 0.414 to 0.422 at the fast corners.
+     - The second-stage NMOS of the amplifier moved to W/L 12 at l = 4 um, so o1 sits
+       within 10 mV of n1, and the testmode bench raises test at 100 us, after the
+       loop's power-up overshoot at ss_cold (design notes, Blocks).
+     - Row test_ratio, 20 samples a corner: 0.400 to 0.408 at tt, 0.399 to 0.407 at
+       ss_cold, 0.402 to 0.408 at ff_hot, 0.401 to 0.408 at ff_hot_low_supply
+       (extracted core). Second draw (seed 7) at ff_hot: 0.403 to 0.409 (schematic,
+       testmode bench). Fixed.
+   * - V3
+     - major
+     - The run with ibias 50 us after the supply stopped at ff_hot with "timestep too
+       small".
+     - The run on the drawable schematic went through with no other change, and the
+       cause was not isolated further (design notes, Drawing the core).
+     - ``make review-startup`` (extracted core): completes at all four corners. Clock
+       steady 41.1 us after ibias at tt, 50.0 us at ss_cold, 54.1 us at ff_hot and 58.8 us
+       at ff_hot_low_supply; I0 30 us after ibias 14.5, 9.9, 14.6 and 14.4 uA. Fixed as
+       a run; the solver's failure itself was not explained.
+   * - V4
+     - major
+     - The slicer at rest conducted through its output inverter, and its duty cycle was
+       66.7% at 80 mV at ss_cold.
+     - The rebuilt slicer rests with clk low (a comparator with a deliberate offset) and
+       its stages starved; its output pair is fed by a buffer.
+     - clock bench duty cycle, normal and test mode: 47.8 to 48.8% at every corner.
+       supply bench at tt: 56.7 uA before the crystal rings, 57.5 uA oscillating. slicer
+       bench (schematic): 47.1 to 48.8% at 80, 200 and 600 mV at every corner. In the
+       README's results; no gate, as the issue asked. Fixed.
+   * - V5
+     - serious
+     - The core schematics used undrawable resistors and MIMs over 30 um.
+     - Rs and Rref as res_high_po_1p41 units in one row, Rz as res_high_po_0p35,
+       Rg as res_xhigh_po_0p35 segments,
+       every MIM over 30 um as an array of equal units of 30 um or less; the
+       loopnoise bench's noisy twins follow the new sheet resistance.
+     - LVS passes in picxo_colpitts.toml and picxo_bias_loop.toml (both SIGNOFF PASS).
+       Fixed.
+   * - V6
+     - major
+     - The planted circuit fault patched only the colpitts schematic.
+     - tests/faults/rref_half_units.patch wires Rref with half its units in the layout
+       script and the schematic together, and the fault rebuilds the GDS.
+     - picxo.toml faults check: caught by rneg. A layout fault
+       (tests/faults/m1_well_untied.patch) is caught in picxo_colpitts.toml. Fixed.
+   * - V7
+     - major
+     - No row showed the slicer's first stage settling, or the comparator and hold
+       starting from either state.
+     - Own rows on the short benches slicer_rest and hold_start.
+     - slicer_rest_settle: 0.0001 mV at most; slicer_rest_edges: 0 at every corner
+       (schematic). hold_start_residual: 0.08 to 0.12 mV, hold_start_switch: 2.0e-5 V at
+       most, worst of four starts (extracted core). Fixed.
+   * - V8
+     - minor
+     - noise_cut is 16.5 to 19.2 dB against 20.
+     - No attempt in this issue; four attempts are recorded in the design notes.
+     - Row noise_cut: 16.5 dB at ff_hot_low_supply, 16.6 at ff_hot, 17.9 at tt, 19.2 at
+       ss_cold (extracted core). Pending.
+
+Mismatch rows from the same run, 20 fixed-seed samples a corner: the detector reads
+-5.1 to 5.9 mV with no signal (detector_zero_match) and 0.378 to 0.495 of a 400 mV gate
+amplitude (detector_400_match); the filter residual with the window comparator's
+mismatch is 0.094 mV at most (filter_residual_match, extracted core); the slicer's duty
+cycle at 200 mV is 45.4 to 51.0% (slicer_duty_match, schematic), whose low end sits
+near the project's own bound of 45%.

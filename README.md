@@ -1,10 +1,10 @@
 # PICXO
 
 PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 radio. It
-draws about 50 uA (supply bench at tt, schematic) from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
+draws about 57 uA (supply bench at tt, extracted core) from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
 single NMOS in a Colpitts connection presents at least 300 ohm of negative resistance to
 its 60 ohm motional arm. A dc-coupled bias loop after Rohde senses the core's source
-current, holds it at about 13.7 uA (startup bench, settled, tt) through a resistor ratio from
+current, holds it at about 14.5 uA (startup bench, settled, tt, extracted core) through a resistor ratio from
 the host's 1 uA, and feeds the core's
 low-frequency noise back to the gate in antiphase. A peak detector reports the amplitude,
 a self-biased slicer gives the clock, and a five-leg mirror sets every current and drops
@@ -40,45 +40,92 @@ the core to 0.4 times its current for the production self-test.
 
 ## Results
 
-Figures of the last whole run of `signoff run signoff/picxo.toml` (2026-12-24, from its
-`spec/table.md`). Every figure comes from the schematic with estimated wire loads; no
-layout is drawn yet, so nothing here is from an extracted layout.
+Figures of the last whole run of `make test` (2026-12-24, from the `spec/table.md` and
+run logs of each configuration). picxo_colpitts and picxo_bias_loop are drawn, so every
+row of `signoff/picxo.toml` simulates them from their extracted layouts; the mirror,
+detector and slicer are simulated from their schematics with estimated wire loads.
+"Extracted core" below means exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V,
+-40 C, high passives), ff_hot (1.95 V, 85 C, low passives) and ff_hot_low_supply
+(1.6 V, 85 C, low passives).
 
-| Row | Limit | Worst | Where | Range over corners | Source |
-|---|---|---|---|---|---|
-| rneg, negative resistance at 16 MHz, C0 included | at least 300 ohm | 313.7 ohm | ff_hot | 313.7 to 472.6 | schematic |
-| test_ratio, test-mode over normal core current, 20 mismatch samples a corner | 0.36 to 0.44 | 0.418 | ff_hot | 0.386 to 0.418 | schematic |
-| supply_current, oscillating, clk into 50 fF | at most 60 uA | 50.1 uA | tt | | schematic |
-| amplitude, peak gate amplitude after a kick (Q 1,000) | 200 to 600 mV | 524 mV | ss_cold | 418 to 524 | schematic |
-| phase_margin of the bias loop | at least 55 deg | 67.3 deg | ss_cold | 67.3 to 68.7 | schematic |
-| noise_cut at 1 kHz (.noise estimate) | at least 20 dB | 16.5 dB, missed | ff_hot | 16.5 to 19.2 | schematic |
-| clock_tt, cycles in 16 us at tt | 254 to 258 | 256 | tt | | schematic |
-| clock, cycles in 16 us | 254 to 258 | 255 | ss_cold | 255 to 256 | schematic |
-| startup, supply ramp to a steady clock (Q 1,000) | at most 100 us | 42.4 us | ss_cold | 19.8 to 42.4 | schematic |
-| detector_transfer (own), amp minus amp_ref over the gate amplitude | 0.3 to 0.7 | 0.573 | ss_cold | 0.441 to 0.573 | schematic |
-| clock_test (own), cycles in 16 us with test high | 254 to 258 | 255 | every corner | 255 | schematic |
-| test_edge_vgd (own), M1's largest gate-drain voltage after a test edge | at most 1.95 V | 1.65 V | ff_hot | 0.91 to 1.65 | schematic |
-| test_edge_residual (own), filter residual 32 us after the edge | at most 1 mV | 0.10 mV | ss_cold | 0.02 to 0.10 | schematic |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | Source |
+|---|---|---|---|---|---|---|
+| rneg, negative resistance at 16 MHz, C0 included | at least 300 ohm | 387.6 | 468.9 | 325.9 | 322.7 | extracted core |
+| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.400 to 0.408 | 0.399 to 0.407 | 0.402 to 0.408 | 0.401 to 0.408 | extracted core |
+| supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.5 | | | | extracted core |
+| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 512.6 | 534.8 | 484.3 | 477.2 | extracted core |
+| phase_margin of the bias loop (deg) | at least 55 | 78.5 | 78.9 | 77.2 | 77.0 | extracted core |
+| noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 17.9 | 19.2 | 16.6 | 16.5 | extracted core, missed |
+| clock_tt and clock, cycles in 16 us | 254 to 258 | 256 | 255 | 256 | 255 | extracted core |
+| startup, supply ramp to a steady clock (us) | at most 100 | 37.9 | 44.6 | 43.8 | 47.0 | extracted core |
+| detector_transfer (own) | 0.3 to 0.7 | 0.523 | 0.575 | 0.465 | 0.463 | extracted core |
+| clock_test (own), cycles in 16 us, test high | 254 to 258 | 255 | 255 | 256 | 256 | extracted core |
+| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.29 | 0.89 | 1.63 | 1.28 | extracted core |
+| test_edge_residual (own), 32 us after the edge (mV) | at most 1 | 0.05 | 0.17 | 0.02 | 0.04 | extracted core |
+| hold_start_residual (own), 150 us after power-up, four starts (mV) | at most 1 | 0.09 | 0.12 | 0.11 | 0.08 | extracted core |
+| hold_start_switch (own), switch gate after the same starts (V) | at most 0.2 | 2.0e-5 | 1.7e-5 | 1.3e-5 | 1.7e-5 | extracted core |
+| filter_residual_match (own), 20 samples (mV) | at most 1 | 0.0003 | 0.0006 | 0.025 | 0.094 | extracted core |
+| detector_zero_match (own), 20 samples (mV) | -20 to 20 | -5.0 to 5.9 | -5.0 to 5.9 | -5.1 to 5.9 | -5.1 to 5.9 | schematic |
+| detector_400_match (own), 20 samples | 0.3 to 0.7 | 0.424 to 0.450 | 0.469 to 0.495 | 0.378 to 0.404 | 0.378 to 0.404 | schematic |
+| slicer_rest_settle (own), ripple with no input (mV) | at most 1 | 0.0001 | 0.0001 | 0 | 0 | schematic |
+| slicer_rest_edges (own), clk edges with no input | 0 | 0 | 0 | 0 | 0 | schematic |
+| slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 45.8 to 50.6 | 45.4 to 51.0 | 45.9 to 50.3 | 45.4 to 50.6 | schematic |
+
+The drawn blocks' own configurations give the core's negative resistance alone (bias set
+by dc sources) of 466.2 to 588.7 ohm, worst at ff_hot_low_supply, and the amplifier's dc
+gain from xs to vctl of 81.1 to 82.6 dB, worst at ss_cold. Both pass DRC and LVS and end
+SIGNOFF PASS. Both planted circuit faults (Rref with half its units in the colpitts, M1's
+p-well left untied in the layout) are caught by the faults check.
 
 The model rows (model_amplitude, and the stretch row phase_noise) and the self-test
 rows are not measured, because the model and the logic are not built yet; they are on
 the pending list with the missed noise_cut.
 
-The detector's transfer at the kick's amplitude is 0.44 at ff_hot (184 mV for 418 mV),
-0.51 at tt (240 mV for 471 mV) and 0.57 at ss_cold (300 mV for 524 mV). The detector's
+### Clock and current at rest
+
+The clock bench prints the duty cycle of clk over its 16 us window (half-vdd crossings),
+and the supply bench prints the current before the crystal rings, averaged over the
+window before the kick.
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_low_supply |
+|---|---|---|---|---|
+| clk duty cycle, normal mode (%) | 48.78 | 48.30 | 48.41 | 47.84 |
+| clk duty cycle, test mode (%) | 47.84 | 48.44 | 47.95 | 47.93 |
+| supply current at rest, before the crystal rings (uA) | 56.7 | | | |
+| supply current oscillating (uA) | 57.5 | | | |
+
+The supply bench runs at tt only, as the specification bounds the current there. The
+slicer's own rest bench gives the slicer alone 10.6 uA at rest at tt (9.5 to 11.3 uA
+over the corners), and its duty bench 47.1 to 48.8% at 80, 200 and 600 mV of gate
+amplitude at every corner (schematic, `make blocks`).
+
+The detector's transfer at the kick's amplitude is 0.46 at ff_hot_low_supply (221 mV for
+477 mV) and 0.57 at ss_cold (307 mV for 535 mV). The detector's
 own bench at tt gives 18, 62, 174 and 297 mV for gate amplitudes of 100, 200, 400 and
 600 mV at a gate dc level of 1.0 V, and the same 174 mV for 400 mV with the dc level at
-0.6 V or at 1.45 V.
+0.6 V or at 1.45 V (detector bench, schematic, rerun for this table).
+
+### Layout
+
+The core is drawn by `layout/picxo_colpitts.tcl` and `layout/picxo_bias_loop.tcl`, which
+`make layout` runs in Magic to write build/gds/. The pictures are generated by
+`tools/layout_png.py` from those GDS files.
+
+| picxo_colpitts | picxo_bias_loop |
+|---|---|
+| ![picxo_colpitts](doc/picxo_colpitts.png) | ![picxo_bias_loop](doc/picxo_bias_loop.png) |
 
 ## Using it
 
 Two commands do all the set-up. `make clock-tt` runs the main job, the whole circuit at
 the typical corner giving its 16 MHz clock. `make test` runs the project's unit tests,
-then `signoff run signoff/picxo.toml` on every bench at every corner, and prints
+draws the core (`make layout`), then runs `signoff run` on each configuration in
+signoff/ (the whole circuit in picxo.toml, and each drawn block with its DRC, LVS and
+extraction in picxo_colpitts.toml and picxo_bias_loop.toml), and prints
 `signoff/pending`. `.ci/run` calls `make test` and is what CI runs.
 
 The project needs signoff, the sign-off command installed on the machine (`signoff help`
-is its manual), with ngspice 45 and the sky130A PDK under PDK_ROOT. Only a run whose last
+is its manual), with ngspice 45, Magic and netgen, KLayout's Python module for the layout pictures, and the sky130A PDK under PDK_ROOT. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list in `signoff/pending`, which lists every row not met and every part not
 built yet.
@@ -93,29 +140,35 @@ review, and each failure met on the way is in the design notes, both under doc/.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file; picxo_core and picxo_top are the levels above the blocks |
-| benches/ | one ngspice deck a bench, the crystal fixtures, and clock_edges.py, which reads clock edges for the clock and startup benches |
-| signoff/ | the locked limits, the configuration, and the pending list |
-| tests/ | unit tests of clock_edges.py, and the planted fault under tests/faults/ |
-| tools/ | review_config.py, which writes the review runs' configurations under build/ |
-| doc/ | design review table and design notes |
+| layout/ | the Magic Tcl scripts that draw picxo_colpitts and picxo_bias_loop |
+| benches/ | one ngspice deck a bench, the crystal fixtures, block and review configurations, and clock_edges.py, which reads clock edges for the clock and startup benches |
+| signoff/ | the locked limits, one configuration for the whole circuit and one for each drawn block, and the pending list |
+| tests/ | unit tests of clock_edges.py, and the planted faults under tests/faults/ |
+| tools/ | review_config.py, which writes the review runs' configurations under build/, and layout_png.py, which draws the layout pictures |
+| doc/ | design review table, design notes and the layout pictures |
 
 ## CPU time of the benches
 
-ngspice's own analysis time of each bench, summed over its corners (and over the
-mismatch samples of testmode), as the CI log printed it for the last run on a fresh clone
-(2026-12-24). The whole `signoff run` took 878 s on 8 cores; the planted fault added 5 s.
+ngspice's own analysis time of each bench, summed over its corners and mismatch samples,
+as `.ci/run` prints it, from the last whole `make test` in the working tree
+(2026-12-24, 8 cores). The whole run took about 19 minutes of wall time, of which the
+picxo configuration's rows took 942 s and its planted fault 8 s; the two drawn blocks'
+configurations took under a minute each with DRC, LVS and extraction.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| kick | 3 | 1499 |
-| startup | 3 | 1185 |
-| testedge | 3 | 1020 |
-| clock (with clock_test) | 6 | 728 |
-| testmode | 60 | 373 |
-| supply | 1 | 109 |
-| loop | 3 | 7 |
-| loopnoise | 3 | 7 |
-| rneg | 3 | 7 |
+| kick | 4 | 1885 |
+| startup | 4 | 1375 |
+| testedge | 4 | 1186 |
+| clock (with clock_test) | 8 | 870 |
+| testmode | 80 | 422 |
+| supply | 1 | 353 |
+| detector_match | 80 | 234 |
+| hold_start | 4 | 79 |
+| loopnoise, rneg, loop, colpitts_divider | 16 | 26 |
+| slicer_rest, slicer_match, bias_loop_gain | 88 | not printed |
 
-That is about 82 CPU-minutes in all, nearly twice the 45 first budgeted, because the
-kick, startup and testedge transients each take 6 to 8 minutes a corner at one thread.
+That is about 107 CPU-minutes in all, against the 45 first budgeted, because the kick,
+startup and testedge transients take 5 to 8 minutes a corner at one thread. The slicer
+benches and the bias loop's gain bench did not print their analysis time in that run;
+they print it now.
