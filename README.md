@@ -171,4 +171,6 @@ configurations took under a minute each with DRC, LVS and extraction.
 That is about 107 CPU-minutes in all, against the 45 first budgeted, because the kick,
 startup and testedge transients take 5 to 8 minutes a corner at one thread. The slicer
 benches and the bias loop's gain bench did not print their analysis time in that run;
-they print it now.
+they print it now. The fresh-clone CI run of the same commit, with other work sharing
+the machine, took 26 minutes and printed 148 CPU-minutes in all (slicer_match 796 s over
+its 80 runs).
