@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot ff_hot_low_supply
 CORNER ?= tt
 BENCH ?= clock
 
-.PHONY: test signoff pending unit sim clock-tt blocks layout review review-loop review-startup review-noise review-crossings review-xg review-noise-shares
+.PHONY: test signoff pending unit sim clock-tt blocks layout curves plots review review-loop review-startup review-noise review-crossings review-xg review-noise-shares
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -100,3 +100,17 @@ review-noise-shares:
 	for c in $(CORNERS); do \
 	  signoff sim benches/review.toml loopnoise_shares --corner $$c --out build/review/noise_shares_$$c; \
 	done
+
+# datasheet curves on the extracted core, then the plots under doc/
+CURVES := rneg_sweep loop_curve noise_curve detector model_start
+
+curves: layout
+	for b in $(CURVES); do \
+	  for c in $(CORNERS); do \
+	    signoff sim benches/curves/curves.toml $$b --corner $$c --out build/curves/$${b}_$$c || exit 1; \
+	  done; \
+	done
+
+plots:
+	python3 tools/datasheet_plots.py build/curves doc
+

@@ -84,7 +84,10 @@ First review
      - The self-test counts on stored energy, and a stopped clock returns a stale
        count.
      - Wait before the window, cleared count, acknowledged window.
-     - Not built yet: the self-test logic and its bench are pending.
+     - Row selftest_bench: 0 failed checks in Icarus and in Verilator. The cases
+       stop_mid_window (141 and 142 edges counted), stop_after_pass (no count after
+       the second start) and double_freq (count saturated at 511) all fail as they
+       must (selftest bench, model at its tt defaults). Fixed.
    * - R9
      - minor
      - The Q 1,000 crystal is pulled about 2%, so it counts 261 cycles in 16 us.
@@ -132,7 +135,11 @@ Second review
        80 mV in test mode, and the self-test counts after 8.2 ms.
      - The settle wait becomes 2^14 tck periods, and the self-test bench gets a start
        from a crystal at rest.
-     - Not built yet: both rules are in the pending row of the self-test.
+     - The model's start-up from rest in test mode reaches 80 mV at 4.5 to 9.5 ms and
+       90% of its amplitude at 6.3 to 11.6 ms, ff_hot_low_supply slowest
+       (``make curves``, model_start, model on each corner's block runs). The self-test
+       bench's from_rest case starts the run right after power-up and passes with 256
+       edges. Fixed.
    * - S4
      - major
      - No transistor run shows a clock in test mode.

@@ -1,0 +1,332 @@
+PICXO, 16 MHz microwatt crystal oscillator
+==========================================
+
+PICXO is a 16 MHz crystal oscillator for the frequency reference of a low-power radio on
+SKY130. The crystal hangs from one pin (xg) to ground, and a single NMOS in a Colpitts
+connection presents at least 300 ohm of negative resistance to its 60 ohm motional arm
+at every corner, so a crystal five times worse than nominal still starts. The core runs
+from about 14.5 uA and the whole macro from about 57 uA at 1.8 V. A peak detector reports
+the amplitude on two pins, a self-biased slicer gives a CMOS clock, and a test pin drops
+the core to 0.4 times its current for the production self-test, which a small
+synthesised block runs on the tester's 1 MHz clock.
+
+How it works
+------------
+
+M1's gate is the crystal node. C1 (gate to source) and C2 (source to ground) form the
+Colpitts divider, and M1 sits in its own p-well tied to its source, so its body does not
+load the divider. The core's current is held by a dc-coupled loop after Rohde: the
+source current flows through Rs, and an integrating amplifier drives the gate through
+Rg of 10 Mohm until the source voltage equals the drop of Iref (about ten times the
+host's current) across Rref. I0 is therefore Iref times Rref over Rs, about 14.5 uA. Because the loop holds the
+mean current, the amplitude settles where M1's large-signal transconductance falls to
+the critical value of the tank, and the loop also feeds the core's low-frequency noise
+back to the gate in antiphase. A low-pass filter on the reference keeps the
+amplifier's reference quiet, and a window comparator closes a switch across it while
+the reference is moving (power-up, a late ibias, each test edge), so the current
+settles within about 30 us.
+
+The five-leg mirror takes the host's 1 uA at ibias and sets every current in the macro.
+With test high, three of the five Iref legs are switched off, so Iref, and with it I0,
+drops to 0.4 times its value. The detector couples xg into an NMOS peak follower and an
+identical replica, both biased from one level, so amp minus amp_ref reads the amplitude
+alone. The slicer couples xg into two self-biased, current-starved inverting stages and
+a comparator against the second stage's own mean, so the clock's duty cycle stays near
+50% from 80 mV of gate amplitude upward, and clk rests low while the crystal is still.
+
+::
+
+                     vdd
+                      |  (drain through a 0.3 V LVT diode, bypassed)
+  xg o----+-----------+-- M1 (own p-well, bulk on xs) ---------- picxo_colpitts
+  crystal |           |        C1 xg-xs, C2 xs-vss, Rs xs-vss, Rref vref-vss
+  and C0  |           +-- Rg (10 x 1 Mohm) -- vctl              |
+          |                                  ^                  | xs, vref
+          |                    picxo_bias_loop: Iref x10 into vref,
+          |                    filter with fast-settle switch, integrating amplifier
+          +--> picxo_detector --> amp, amp_ref
+          +--> picxo_slicer ----> clk
+  ibias o--> picxo_mirror --> iref (5 legs, 2 when test is high), ib_amp, ib_det, ib_slc
+  test  o--^
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level or range
+     - Function
+   * - vdd
+     - supply
+     - 1.6 to 1.95 V
+     - only supply
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - xg
+     - analog
+     - 1.06 to 1.36 V dc at rest, 200 to 600 mV peak while oscillating
+     - crystal to ground; C0 of 2 pF covers crystal, package and pad
+   * - ibias
+     - input
+     - 1.0 uA into the pin
+     - bias current from the host's reference
+   * - test
+     - input
+     - CMOS
+     - high: core at 0.4 times its current (self-test)
+   * - clk
+     - output
+     - CMOS, at most 50 fF
+     - 16 MHz clock, low while the crystal is still
+   * - amp
+     - output
+     - analog, high impedance
+     - peak-follower output
+   * - amp_ref
+     - output
+     - analog, high impedance
+     - replica output; amp minus amp_ref is 0.46 to 0.57 of the peak gate amplitude
+
+Operating conditions
+--------------------
+
+Supply 1.6 to 1.95 V, junction temperature -40 to 85 C, ibias 1.0 uA. The crystal is a
+16 MHz fundamental part with a motional resistance of 60 ohm, unloaded Q of 50,000
+(29.8 mH, 3.32 fF) and C0 of 2 pF with the package. Every figure is untrimmed.
+
+The four corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high resistance and
+capacitance), ff_hot (1.95 V, 85 C, low resistance and capacitance) and
+ff_hot_low_supply (1.6 V, 85 C, low resistance and capacitance).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the sign-off run named under the table, with the crystal of
+the operating conditions unless a row says otherwise. Minimum and maximum are taken over
+the four corners, and over the 20 mismatch samples at each corner where a row has them.
+Typical is tt. "Extracted" means that picxo_colpitts and picxo_bias_loop are simulated
+from their extracted layouts and the mirror, detector and slicer from their schematics
+with estimated wire loads. "Schematic" means that the block of the row is simulated from
+its schematic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 9 12 17
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+@@TABLE@@
+
+Figures from @@RUN@@. The row noise_cut is the only figure that misses its limit; it is
+on the pending list with four recorded attempts (see Unmet figures).
+
+Supply current
+--------------
+
+The macro's whole supply current, ibias included, in each state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+     - Source
+@@CURRENTS@@
+
+At rest the crystal is still and clk is low. The slicer's self-biased stages draw their
+bias whether or not the crystal rings, so the current at rest is within a microampere of
+the current while oscillating. In test mode the core and the reference drop to 0.4 times
+their current, and everything else keeps its own.
+
+Start-up
+--------
+
+From a 1 us supply ramp with ibias present, the bias loop closes its fast-settle switch,
+settles I0 within about 30 us and opens the switch again. The self-biased slicer rests
+with clk low and starts toggling at a few millivolts of gate amplitude. With the Q 1,000
+crystal of the startup bench, the clock is steady 37.9 to 47.0 us after the ramp
+(extracted, startup row). A late ibias (50 us after the supply) gives a steady clock
+41.1 to 58.8 us after ibias (extracted, ``make review-startup``).
+
+The production crystal, at Q 50,000, is too slow for a transistor run. The model, on
+parameters from each corner's block runs (``make curves``, bench model_start), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From power-up, Q 50,000 crystal
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+   * - first clk edge, normal mode (ms)
+     - 1.56
+     - 1.22
+     - 2.03
+     - 2.07
+   * - 90% of the final amplitude, normal mode (ms)
+     - 4.01
+     - 3.54
+     - 4.52
+     - 4.55
+   * - final gate amplitude, normal mode (mV)
+     - 549
+     - 568
+     - 519
+     - 511
+   * - first clk edge, test mode (ms)
+     - 4.76
+     - 3.19
+     - 7.15
+     - 7.38
+   * - 90% of the final amplitude, test mode (ms)
+     - 8.42
+     - 6.29
+     - 11.33
+     - 11.55
+   * - final gate amplitude, test mode (mV)
+     - 203
+     - 216
+     - 185
+     - 182
+
+.. image:: picxo_startup.png
+
+Self-test
+---------
+
+picxo_selftest is a small synthesised block on the tester's clock (tck, 1 MHz). It
+checks that the core still oscillates at 0.4 times its current, which is the margin that
+the negative resistance gives over a crystal of five times the nominal loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - tck
+     - input
+     - tester clock, 1 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released on tck
+   * - start
+     - input
+     - a rising edge starts a run (synchronised to tck)
+   * - clk_xo
+     - input
+     - PICXO's clk
+   * - test_mode
+     - output
+     - to PICXO's test pin, high during a run
+   * - done
+     - output
+     - high once a run has ended, until the next start or reset
+   * - pass
+     - output
+     - high when the run that ended counted 254 to 258 clk_xo edges
+
+A run goes as follows:
+
+1. A rising start raises test_mode and clears done, pass and the count.
+2. The block waits 2^14 tck periods (16.4 ms). The production crystal needs up to
+   11.6 ms to settle at its test-mode amplitude after a start from rest (model, table
+   above), and a core with too little margin would still count on the crystal's stored
+   energy after a shorter wait.
+3. A window of exactly 16 tck periods opens. It crosses into clk_xo through a two-stage
+   synchroniser, and clk_xo's rising edges are counted into a 9-bit counter that
+   saturates at 511, so a clock at twice the frequency can never wrap into the pass band.
+4. The opening and the closing of the window are each acknowledged back to tck. If the
+   opening is not acknowledged within 4 tck periods, the run ends with pass low. After
+   the close, the count is read once its acknowledgement arrives (or after 4 tck periods,
+   with pass low).
+5. test_mode falls, done rises, and pass shows whether the count was 254 to 258.
+
+A run takes about 16.4 ms. Through the stock OpenROAD flow on sky130hd the block has 261 cells, 75 of them taps,
+in a die of 86 by 86 um (flow bench).
+
+Integration
+-----------
+
+**Crystal.** Connect a 16 MHz fundamental crystal from xg to ground, close to the pad.
+The design assumes 60 ohm of motional resistance and C0 of 2 pF for crystal, package and
+pad together; the negative resistance is stated with that C0 included. A larger C0 lowers
+the negative resistance, so keep the xg trace short and away from clk. Load capacitors
+are not needed, because C1 and C2 are on chip, and the macro has no frequency trim.
+
+**ibias.** Drive 1.0 uA into ibias from the host's reference. The pin is the gate and
+drain of an NMOS diode to vss, so the source must reach one gate-source voltage above
+ground. Every current in the macro scales with it. ibias may arrive after the supply;
+the clock is then steady within 41 to 59 us of ibias (``make review-startup``).
+
+**test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
+CMOS input to the mirror's switches and must not float. After a test edge while the crystal
+rings, the filtered reference is within 1 mV of its new value 32 us later (own row
+test_edge_residual), and M1's gate-drain voltage stays below 1.95 V (own row
+test_edge_vgd).
+
+**clk.** clk drives at most 50 fF. It rests low while the crystal is still, and its duty
+cycle is 47.8 to 48.8% with the production crystal.
+
+**amp and amp_ref.** Read the difference with a high-impedance input (a comparator or an
+ADC buffer); amp minus amp_ref is 0.46 to 0.57 of the peak gate amplitude.
+
+Curves
+------
+
+Each plot is drawn by ``tools/datasheet_plots.py`` from the runs of ``make curves``
+(extracted core, four corners, and the model for the start-up); ``make plots`` redraws
+them.
+
+Negative resistance against frequency (C0 of 2 pF included), AC analysis:
+
+.. image:: picxo_rneg.png
+
+Gain and phase of the bias loop, broken at vctl:
+
+.. image:: picxo_loop.png
+
+Core current noise with the loop closed and opened, .noise estimate:
+
+.. image:: picxo_noise.png
+
+Detector transfer, amp minus amp_ref against the peak gate amplitude (schematic of the
+detector):
+
+.. image:: picxo_detector.png
+
+Layout
+------
+
+picxo_colpitts (140.3 by 155.0 um) and picxo_bias_loop (462.9 by 221.8 um) are drawn by
+the Magic scripts under layout/ and pass DRC and LVS in their own sign-off
+configurations. The mirror, detector and slicer are not drawn yet. The pictures are
+generated from the GDS by ``tools/layout_png.py``.
+
+.. image:: picxo_colpitts.png
+
+.. image:: picxo_bias_loop.png
+
+Unmet figures
+-------------
+
+The noise cut of the bias loop at 1 kHz (core current noise with the loop opened over
+closed) is 16.5 to 19.2 dB against the specification's 20 dB. The amplifier's NMOS loads
+and Rs carry most of the closed-loop noise; four attempts (design notes, "Recorded
+attempts at missed rows") raised it from -7.4 dB but not to 20 dB without losing phase
+margin or start-up time. The Leeson estimate below -145 dBc/Hz at 1 kHz leaves wide room
+against its -130 dBc/Hz goal all the same.
