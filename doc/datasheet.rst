@@ -69,7 +69,8 @@ Pins
      - ground and substrate
    * - xg
      - analog
-     - 1.06 to 1.36 V dc at rest, 200 to 600 mV peak while oscillating
+     - 1.06 to 1.36 V dc at rest, 0.74 to 1.01 V mean and 477 to 535 mV peak while
+       oscillating
      - crystal to ground; C0 of 2 pF covers crystal, package and pad
    * - ibias
      - input
@@ -125,10 +126,156 @@ its schematic alone.
      - Max
      - Unit
      - Source
-@@TABLE@@
+   * - Negative resistance at 16 MHz, C0 included
+     - at least 300
+     - 322.7
+     - 387.6
+     - 468.9
+     - ohm
+     - extracted, rneg
+   * - Test-mode over normal core current, 20 mismatch samples a corner
+     - 0.36 to 0.44
+     - 0.399
+     - 0.400 to 0.408
+     - 0.408
+     -
+     - extracted, test_ratio
+   * - Peak gate amplitude, Q 1,000 crystal after a kick
+     - 200 to 600
+     - 477.2
+     - 512.6
+     - 534.8
+     - mV
+     - extracted, amplitude
+   * - Supply current, oscillating, clk into 50 fF
+     - at most 60 at tt
+     - 54.2
+     - 57.5
+     - 60.6
+     - uA
+     - extracted, supply_current (tt) and clock bench
+   * - Phase margin of the bias loop
+     - at least 55
+     - 77.0
+     - 78.5
+     - 78.9
+     - deg
+     - extracted, phase_margin
+   * - Noise cut at 1 kHz, .noise estimate
+     - at least 20
+     - 16.5
+     - 17.9
+     - 19.2
+     - dB
+     - extracted, noise_cut, missed
+   * - Clock cycles in 16 us, Q 50,000 crystal
+     - 254 to 258
+     - 255
+     - 256
+     - 256
+     - cycles
+     - extracted, clock_tt and clock
+   * - Clock cycles in 16 us, test high
+     - 254 to 258 (own)
+     - 255
+     - 255
+     - 256
+     - cycles
+     - extracted, clock_test
+   * - clk duty cycle, normal and test mode
+     -
+     - 47.8
+     - 47.8 to 48.8
+     - 48.8
+     - %
+     - extracted, clock bench
+   * - Start-up, 1 us supply ramp to a steady clock, Q 1,000 crystal
+     - at most 100
+     - 37.9
+     - 37.9
+     - 47.0
+     - us
+     - extracted, startup
+   * - amp minus amp_ref over the peak gate amplitude
+     - 0.3 to 0.7 (own)
+     - 0.463
+     - 0.523
+     - 0.575
+     -
+     - extracted, detector_transfer
+   * - amp minus amp_ref with no signal, 20 mismatch samples
+     - -20 to 20 (own)
+     - -5.1
+     - -5.0 to 5.9
+     - 5.9
+     - mV
+     - schematic, detector_zero_match
+   * - clk duty cycle at 200 mV, 20 mismatch samples
+     - 45 to 55 (own)
+     - 45.4
+     - 45.8 to 50.6
+     - 51.0
+     - %
+     - schematic, slicer_duty_match
+   * - M1 gate-drain voltage after a test edge
+     - at most 1.95 (own)
+     - 0.89
+     - 1.29
+     - 1.63
+     - V
+     - extracted, test_edge_vgd
+   * - Model amplitude error against the transistors
+     - at most 10
+     - 1.8
+     - 2.6
+     - 2.6
+     - %
+     - model, model_amplitude
+   * - Phase noise at 1 kHz, Leeson estimate from .noise
+     - at most -130 (stretch)
+     - -149.9
+     - -147.5
+     - -145.0
+     - dBc/Hz
+     - model, phase_noise
+   * - Self-test bench, failed checks in Icarus and Verilator
+     - 0
+     -
+     - 0
+     -
+     -
+     - RTL, selftest_bench
+   * - Self-test outputs unknown after reset
+     - 0
+     -
+     - 0
+     -
+     -
+     - RTL, selftest_reset
+   * - Self-test setup slack (slow) and hold slack (fast), 5% derate
+     - at least 0
+     -
+     - 17.08 and 0.089
+     -
+     - ns
+     - flow, flow_setup_slack and flow_hold_slack
+   * - Self-test detailed-route violations
+     - 0
+     -
+     - 0
+     -
+     -
+     - flow, flow_violations
 
-Figures from @@RUN@@. The row noise_cut is the only figure that misses its limit; it is
-on the pending list with four recorded attempts (see Unmet figures).
+Figures from the release run of the sign-off configuration of the whole circuit (``signoff run
+signoff/picxo.toml --release``, 2026-12-24, the tree of this datasheet), whose
+spec/table.md and run logs hold every figure here. The clock bench averages the supply
+current over 12 to 28 us of its run, ibias included. The specification bounds the
+supply current at tt only; it is 60.6 uA at ff_hot. The row noise_cut is the only
+figure that misses its limit; it is on the pending list with four recorded attempts
+(see Unmet figures). After that run the self-test's two release synchronisers became one
+small module; the self-test rows come from the selftest, reset and flow benches run again
+on this tree, which changed only the two slacks (17.28 and 0.086 ns in the release run).
 
 Supply current
 --------------
@@ -144,11 +291,34 @@ The macro's whole supply current, ibias included, in each state:
      - ff_hot
      - ff_hot_low_supply
      - Source
-@@CURRENTS@@
+   * - oscillating, normal mode (uA)
+     - 57.5
+     - 54.2
+     - 60.6
+     - 57.7
+     - extracted, clock bench
+   * - oscillating, test mode (uA)
+     - 42.3
+     - 39.6
+     - 45.2
+     - 42.5
+     - extracted, clock bench with test high
+   * - at rest, normal mode (uA)
+     - 56.7
+     - 53.4
+     - 58.9
+     - 56.8
+     - extracted, operating point of the model bench
+   * - at rest, test mode (uA)
+     - 41.7
+     - 39.3
+     - 43.6
+     - 41.8
+     - extracted, operating point of the model bench
 
 At rest the crystal is still and clk is low. The slicer's self-biased stages draw their
-bias whether or not the crystal rings, so the current at rest is within a microampere of
-the current while oscillating. In test mode the core and the reference drop to 0.4 times
+bias whether or not the crystal rings, so the current at rest is within 2 uA of the
+current while oscillating. In test mode the core and the reference drop to 0.4 times
 their current, and everything else keeps its own.
 
 Start-up
@@ -256,8 +426,54 @@ A run goes as follows:
    with pass low).
 5. test_mode falls, done rises, and pass shows whether the count was 254 to 258.
 
-A run takes about 16.4 ms. Through the stock OpenROAD flow on sky130hd the block has 261 cells, 75 of them taps,
-in a die of 86 by 86 um (flow bench).
+A run takes about 16.4 ms. Through the stock OpenROAD flow on sky130hd the block has
+263 cells, 75 of them taps, in a die of 86 by 86 um (flow bench).
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate. The model
+bench takes the core's current noise at 1 kHz from a .noise run with the loop closed,
+and the model applies Leeson's expression with the crystal's drive power and loaded Q
+at each corner's steady amplitude:
+
+.. math::
+
+   \mathcal{L}(f_m) = 10 \log_{10}\left[\frac{i_n^2 R_m / k^2}{2 P_s}
+   \left(1 + \left(\frac{f_0}{2 Q_L f_m}\right)^2\right)\right]
+
+Here i_n is the core current noise density, k the ratio of the core's fundamental
+current to the crystal's current, P_s the power in the motional resistance and Q_L the
+crystal's Q loaded by the core's own losses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench, Q 50,000 crystal
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+   * - core current noise at 1 kHz, loop closed (pA/rtHz)
+     - 1.13
+     - 0.85
+     - 1.47
+     - 1.48
+   * - power in the crystal (uW)
+     - 0.85
+     - 0.96
+     - 0.72
+     - 0.70
+   * - loaded Q
+     - 38,900
+     - 38,700
+     - 38,500
+     - 38,400
+   * - phase noise at 1 kHz, estimate (dBc/Hz)
+     - -147.5
+     - -149.9
+     - -145.2
+     - -145.0
 
 Integration
 -----------

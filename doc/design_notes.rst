@@ -223,6 +223,31 @@ four corners. The clock is steady 41.1 us after ibias at tt, 50.0 us at ss_cold,
 at ff_hot and 58.8 us at ff_hot_low_supply (91.1 to 108.8 us from the supply ramp), with
 I0 at 14.4 to 14.6 uA 30 us after ibias except at ss_cold (9.9 uA).
 
+Model and self-test
+-------------------
+
+**The tck side released reset with no synchroniser.** The first RTL cleared the
+sequencer straight from rst_n and released it on whatever tck edge followed, so a tester
+that let go of rst_n close to a rising tck could leave part of the state machine in
+reset and part out of it. The flow's constraints had to ask the tester to release rst_n
+away from tck. rst_n now goes through a two-flop release synchroniser on tck, as the
+count side already did on clk_xo, and the constraint is gone (reset and selftest benches,
+flow bench: 17.08 ns of setup slack and 0.089 ns of hold slack).
+
+**The start-up plot read the wrong units.** The plot script took the model's start-up
+record as seconds and volts, while the model writes milliseconds and millivolts, so the
+first picture put the start-up at microseconds. The script now reads the record in the
+model's own units and draws all four corners from the model_start runs of
+``make curves``.
+
+**The model's amplitude sits 2 to 3% above the transistors'.** At every corner the model
+bench puts the model's steady gate amplitude 1.8 to 2.6% above the transistor run's (for
+example 527.9 against 514.3 mV at tt, model bench). The describing function takes M1 as
+an exponential device at its operating point's n UT. We expect the current peaks at
+500 mV to reach moderate inversion, where the fundamental grows more slowly, but no run
+has isolated that. The figure is left as it is, because the row allows 10% and any
+correction would be fitted to the comparison.
+
 Recorded attempts at missed rows
 --------------------------------
 

@@ -29,7 +29,6 @@ module picxo_selftest (
   localparam logic [1:0] WINDOW  = 2'd2;
   localparam logic [1:0] CLOSING = 2'd3;
 
-  logic [1:0]            rst_sync;
   logic                  rst_tck_n;
   logic [1:0]            state;
   logic [TIMER_BITS-1:0] timer;
@@ -43,7 +42,6 @@ module picxo_selftest (
   logic                  close_ref;
 
   logic                  xo_clear_n;
-  logic [1:0]            xo_release;
   logic                  xo_reset_n;
   logic [1:0]            window_sync;
   logic                  window_last;
@@ -57,14 +55,7 @@ module picxo_selftest (
   wire count_ok   = (count >= COUNT_MIN) && (count <= COUNT_MAX);
 
   // tck side: reset asserted at once, released on tck
-  always_ff @(posedge tck or negedge rst_n) begin
-    if (!rst_n)
-      rst_sync <= '0;
-    else
-      rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_tck_n = rst_sync[1];
+  picxo_release_sync tck_release (.clk(tck), .clear_n(rst_n), .reset_n(rst_tck_n));
 
   // tck side: sequencer
   always_ff @(posedge tck or negedge rst_tck_n) begin
@@ -144,14 +135,7 @@ module picxo_selftest (
   // clk_xo side: clear asserted from tck, released on clk_xo
   assign xo_clear_n = rst_n & ~count_clear;
 
-  always_ff @(posedge clk_xo or negedge xo_clear_n) begin
-    if (!xo_clear_n)
-      xo_release <= '0;
-    else
-      xo_release <= {xo_release[0], 1'b1};
-  end
-
-  assign xo_reset_n = xo_release[1];
+  picxo_release_sync xo_release (.clk(clk_xo), .clear_n(xo_clear_n), .reset_n(xo_reset_n));
 
   // clk_xo side: window synchroniser, acknowledge toggles, saturating counter
   always_ff @(posedge clk_xo or negedge xo_reset_n) begin
@@ -174,5 +158,25 @@ module picxo_selftest (
         count <= count + 1'b1;
     end
   end
+
+endmodule
+
+// Reset asserted with clear_n, released on the second clk edge after it
+module picxo_release_sync (
+  input  logic clk,
+  input  logic clear_n,
+  output logic reset_n
+);
+
+  logic [1:0] stages;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n)
+      stages <= '0;
+    else
+      stages <= {stages[0], 1'b1};
+  end
+
+  assign reset_n = stages[1];
 
 endmodule

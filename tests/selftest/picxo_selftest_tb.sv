@@ -163,20 +163,12 @@ module picxo_selftest_tb;
              name, expected, observed, verdict, counted, 1.0e3 * window_amp);
   endfunction
 
-  task automatic good_run(string name, int part);
+  task automatic expect_run(string name, int part, logic passes);
     int timeouts;
 
     selected = part;
     run_test(0, timeouts);
-    check(name, "pass=1 done=1 test_mode=0", outputs(), timeouts);
-  endtask
-
-  task automatic bad_run(string name, int part);
-    int timeouts;
-
-    selected = part;
-    run_test(0, timeouts);
-    check(name, "pass=0 done=1 test_mode=0", outputs(), timeouts);
+    check(name, $sformatf("pass=%b done=1 test_mode=0", passes), outputs(), timeouts);
   endtask
 
   initial begin
@@ -194,8 +186,8 @@ module picxo_selftest_tb;
     rst_n = 1'b1;
 
     // good part from a crystal at rest, then already ringing
-    good_run("from_rest", GOOD);
-    good_run("ringing", GOOD);
+    expect_run("from_rest", GOOD, 1'b1);
+    expect_run("ringing", GOOD, 1'b1);
 
     // clock stopped in the middle of the window
     run_test(SETTLE_TICKS + 8, timeouts);
@@ -229,22 +221,22 @@ module picxo_selftest_tb;
     rst_n = 1'b0;
     repeat (3) @(negedge tck);
     rst_n = 1'b1;
-    bad_run("no_clock", GOOD);
+    expect_run("no_clock", GOOD, 1'b0);
     set_gate(1'b1);
     supply_on[GOOD] = 1'b0;
 
     // weak core, ringing in normal mode since power-up
     supply_on[FAST] = 1'b1;
-    bad_run("weak_core", WEAK);
+    expect_run("weak_core", WEAK, 1'b0);
     supply_on[WEAK] = 1'b0;
 
     // frequency off by 2%, and doubled
     supply_on[SLOW] = 1'b1;
-    bad_run("fast_2pct", FAST);
+    expect_run("fast_2pct", FAST, 1'b0);
     supply_on[FAST] = 1'b0;
 
     supply_on[DOUBLE] = 1'b1;
-    bad_run("slow_2pct", SLOW);
+    expect_run("slow_2pct", SLOW, 1'b0);
     supply_on[SLOW] = 1'b0;
 
     selected = DOUBLE;

@@ -8,7 +8,10 @@ current, holds it at about 14.5 uA (startup bench, settled, tt, extracted core) 
 the host's 1 uA, and feeds the core's
 low-frequency noise back to the gate in antiphase. A peak detector reports the amplitude,
 a self-biased slicer gives the clock, and a five-leg mirror sets every current and drops
-the core to 0.4 times its current for the production self-test.
+the core to 0.4 times its current for the production self-test. A small synthesised
+block, picxo_selftest, runs that test on the tester's clock, and a real-number
+SystemVerilog model of the oscillator serves the chip's own simulations. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                      vdd
@@ -31,22 +34,28 @@ the core to 0.4 times its current for the production self-test.
 |---|---|---|---|
 | vdd | supply | 1.6 to 1.95 V | only supply |
 | vss | ground | 0 V | substrate and ground |
-| xg | analog | 0.8 to 1.3 V dc | crystal to ground; C0 of 2 pF covers crystal, package and pad |
+| xg | analog | 1.06 to 1.36 V dc at rest | crystal to ground; C0 of 2 pF covers crystal, package and pad |
 | ibias | input | 1.0 uA | current driven into the pin by the host's reference |
 | test | input | CMOS | high: core at 0.4 times its current |
 | clk | output | CMOS | 16 MHz clock into at most 50 fF |
 | amp | output | analog | peak-follower output |
-| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.44 to 0.57 of the peak gate amplitude (see below) |
+| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.46 to 0.57 of the peak gate amplitude (see below) |
+
+The self-test block has its own pins (tck, rst_n, start, clk_xo, test_mode, done, pass);
+the datasheet gives them with the test's sequence.
 
 ## Results
 
-Figures of the last whole run of `make test` (2026-12-24, from the `spec/table.md` and
-run logs of each configuration). picxo_colpitts and picxo_bias_loop are drawn, so every
-row of `signoff/picxo.toml` simulates them from their extracted layouts; the mirror,
-detector and slicer are simulated from their schematics with estimated wire loads.
-"Extracted core" below means exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V,
--40 C, high passives), ff_hot (1.95 V, 85 C, low passives) and ff_hot_low_supply
-(1.6 V, 85 C, low passives).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its
+minimum, typical and maximum, the currents in each state, the model's start-up with the
+production crystal, the self-test and the curves. The table below is the release run of
+2026-12-24 (`signoff run signoff/picxo.toml --release` on the tree of this README, from
+its `spec/table.md`). picxo_colpitts and picxo_bias_loop are drawn, so every row of
+`signoff/picxo.toml` simulates them from their extracted layouts; the mirror, detector
+and slicer are simulated from their schematics with estimated wire loads. "Extracted
+core" below means exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C,
+high passives), ff_hot (1.95 V, 85 C, low passives) and ff_hot_low_supply (1.6 V, 85 C,
+low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | Source |
 |---|---|---|---|---|---|---|
@@ -57,7 +66,13 @@ detector and slicer are simulated from their schematics with estimated wire load
 | phase_margin of the bias loop (deg) | at least 55 | 78.5 | 78.9 | 77.2 | 77.0 | extracted core |
 | noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 17.9 | 19.2 | 16.6 | 16.5 | extracted core, missed |
 | clock_tt and clock, cycles in 16 us | 254 to 258 | 256 | 255 | 256 | 255 | extracted core |
-| startup, supply ramp to a steady clock (us) | at most 100 | 37.9 | 44.6 | 43.8 | 47.0 | extracted core |
+| startup, supply ramp to a steady clock (us) | at most 100 | 37.9 | 44.5 | 43.8 | 47.0 | extracted core |
+| model_amplitude, model against transistors (%) | at most 10 | 2.64 | 2.38 | 2.08 | 1.85 | model, extracted core |
+| phase_noise (stretch), Leeson at 1 kHz from .noise (dBc/Hz) | at most -130 | -147.5 | -149.9 | -145.2 | -145.0 | model |
+| selftest_bench, failed checks in Icarus and Verilator | 0 | 0 | | | | RTL around the model |
+| selftest_reset, outputs unknown after reset | 0 | 0 | | | | RTL, Icarus |
+| flow_setup_slack and flow_hold_slack (ns) | at least 0 | 17.28 and 0.086 | | | | sky130hd flow, slow and fast |
+| flow_violations | 0 | 0 | | | | sky130hd flow |
 | detector_transfer (own) | 0.3 to 0.7 | 0.523 | 0.575 | 0.465 | 0.463 | extracted core |
 | clock_test (own), cycles in 16 us, test high | 254 to 258 | 255 | 255 | 256 | 256 | extracted core |
 | test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.29 | 0.89 | 1.63 | 1.28 | extracted core |
@@ -70,16 +85,33 @@ detector and slicer are simulated from their schematics with estimated wire load
 | slicer_rest_settle (own), ripple with no input (mV) | at most 1 | 0.0001 | 0.0001 | 0 | 0 | schematic |
 | slicer_rest_edges (own), clk edges with no input | 0 | 0 | 0 | 0 | 0 | schematic |
 | slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 45.8 to 50.6 | 45.4 to 51.0 | 45.9 to 50.3 | 45.4 to 50.6 | schematic |
+| model_test_ratio (own), test-mode ratio the model is given | 0.36 to 0.44 | 0.405 | 0.405 | 0.406 | 0.405 | extracted core, operating points |
+
+After the release run the self-test's two release synchronisers became one small module;
+the selftest, reset and flow benches run again on this tree give the same figures except
+the slacks, 17.08 and 0.089 ns.
 
 The drawn blocks' own configurations give the core's negative resistance alone (bias set
 by dc sources) of 466.2 to 588.7 ohm, worst at ff_hot_low_supply, and the amplifier's dc
-gain from xs to vctl of 81.1 to 82.6 dB, worst at ss_cold. Both pass DRC and LVS and end
-SIGNOFF PASS. Both planted circuit faults (Rref with half its units in the colpitts, M1's
-p-well left untied in the layout) are caught by the faults check.
+gain from xs to vctl of 81.1 to 82.6 dB, worst at ss_cold. Both pass DRC and LVS.
 
-The model rows (model_amplitude, and the stretch row phase_noise) and the self-test
-rows are not measured, because the model and the logic are not built yet; they are on
-the pending list with the missed noise_cut.
+The four planted faults are each caught by signoff's faults check: Rref wired with half
+its units in the colpitts (row rneg), a mirror leg left on in test mode (row
+model_test_ratio, which reads 0.604), a count window of 15 tck periods in the self-test
+(row selftest_bench), and M1's p-well left untied in the layout (LVS).
+
+### Release verdict
+
+`signoff run --release` on each configuration, 2026-12-24:
+
+| Configuration | Verdict | Reason |
+|---|---|---|
+| picxo_colpitts | SIGNOFF PASS | |
+| picxo_bias_loop | SIGNOFF PASS | |
+| picxo | SIGNOFF FAIL | noise_cut misses 20 dB (16.5 dB at ff_hot_low_supply); it is on the pending list, and a release admits no open row. Every other row and all three of its faults passed. |
+
+PICXO is therefore not signed off for release. noise_cut stays pending with its best
+figure and four recorded attempts in the design notes.
 
 ### Clock and current at rest
 
@@ -92,10 +124,13 @@ window before the kick.
 | clk duty cycle, normal mode (%) | 48.78 | 48.30 | 48.41 | 47.84 |
 | clk duty cycle, test mode (%) | 47.84 | 48.44 | 47.95 | 47.93 |
 | supply current at rest, before the crystal rings (uA) | 56.7 | | | |
-| supply current oscillating (uA) | 57.5 | | | |
+| supply current at rest, dc operating point of the model bench (uA) | 56.7 | 53.4 | 58.9 | 56.8 |
+| supply current oscillating, clock bench (uA) | 57.5 | 54.2 | 60.6 | 57.7 |
+| supply current oscillating in test mode, clock bench (uA) | 42.3 | 39.6 | 45.2 | 42.5 |
 
-The supply bench runs at tt only, as the specification bounds the current there. The
-slicer's own rest bench gives the slicer alone 10.6 uA at rest at tt (9.5 to 11.3 uA
+The supply bench runs at tt only, as the specification bounds the current there (57.5 uA
+oscillating); the clock bench averages the current over its counted window, ibias
+included. The slicer's own rest bench gives the slicer alone 10.6 uA at rest at tt (9.5 to 11.3 uA
 over the corners), and its duty bench 47.1 to 48.8% at 80, 200 and 600 mV of gate
 amplitude at every corner (schematic, `make blocks`).
 
@@ -120,18 +155,25 @@ The core is drawn by `layout/picxo_colpitts.tcl` and `layout/picxo_bias_loop.tcl
 Two commands do all the set-up. `make clock-tt` runs the main job, the whole circuit at
 the typical corner giving its 16 MHz clock. `make test` runs the project's unit tests,
 draws the core (`make layout`), then runs `signoff run` on each configuration in
-signoff/ (the whole circuit in picxo.toml, and each drawn block with its DRC, LVS and
-extraction in picxo_colpitts.toml and picxo_bias_loop.toml), and prints
-`signoff/pending`. `.ci/run` calls `make test` and is what CI runs.
+signoff/ (the whole circuit, the model, the self-test logic and its flow in picxo.toml,
+and each drawn block with its DRC, LVS and extraction in picxo_colpitts.toml and
+picxo_bias_loop.toml), and prints `signoff/pending`. `.ci/run` calls `make test` and is
+what CI runs.
 
 The project needs signoff, the sign-off command installed on the machine (`signoff help`
-is its manual), with ngspice 45, Magic and netgen, KLayout's Python module for the layout pictures, and the sky130A PDK under PDK_ROOT. Only a run whose last
+is its manual), with ngspice 45, Magic and netgen, Icarus Verilog and Verilator for the
+self-test and the model, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow)
+with Yosys and OpenROAD for the self-test's flow, and the sky130A PDK under PDK_ROOT. The
+pictures need KLayout's Python module (layout) and matplotlib (curves), which CI does not
+use. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list in `signoff/pending`, which lists every row not met and every part not
 built yet.
 
 While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and
-`make blocks` runs the mirror's, detector's and slicer's own benches at every corner. The
+`make blocks` runs the mirror's, detector's and slicer's own benches at every corner.
+`make curves` runs the datasheet's curves on the extracted core and the model's start-up
+at every corner, and `make plots` draws them under doc/. The
 review runs are make targets outside CI (`make review`); their results are in the design
 review, and each failure met on the way is in the design notes, both under doc/.
 
@@ -141,11 +183,14 @@ review, and each failure met on the way is in the design notes, both under doc/.
 |---|---|
 | cells/ | one subcircuit a file; picxo_core and picxo_top are the levels above the blocks |
 | layout/ | the Magic Tcl scripts that draw picxo_colpitts and picxo_bias_loop |
-| benches/ | one ngspice deck a bench, the crystal fixtures, block and review configurations, and clock_edges.py, which reads clock edges for the clock and startup benches |
+| benches/ | one ngspice deck a bench, the crystal fixtures, block, review and curve configurations, clock_edges.py, which reads clock edges for the clock and startup benches, model.py, the model bench, and the self-test, reset and flow scripts |
+| model/ | picxo_model.sv, the real-number model, and startup.sv, its start-up record with the production crystal |
+| rtl/ | picxo_selftest.sv, the self-test logic |
+| flow/ | the self-test's ORFS configuration, constraints and flow hooks |
 | signoff/ | the locked limits, one configuration for the whole circuit and one for each drawn block, and the pending list |
-| tests/ | unit tests of clock_edges.py, and the planted faults under tests/faults/ |
-| tools/ | review_config.py, which writes the review runs' configurations under build/, and layout_png.py, which draws the layout pictures |
-| doc/ | design review table, design notes and the layout pictures |
+| tests/ | unit tests of clock_edges.py and model.py, the self-test's testbenches under tests/selftest/, and the planted faults under tests/faults/ |
+| tools/ | review_config.py, which writes the review runs' configurations under build/, layout_png.py, which draws the layout pictures, and datasheet_plots.py, which draws the curves |
+| doc/ | datasheet, design review table, design notes, and the generated curves and layout pictures |
 
 ## CPU time of the benches
 
