@@ -194,28 +194,31 @@ review, and each failure met on the way is in the design notes, both under doc/.
 
 ## CPU time of the benches
 
-ngspice's own analysis time of each bench, summed over its corners and mismatch samples,
-as `.ci/run` prints it, from the last whole `make test` in the working tree
-(2026-12-24, 8 cores). The whole run took about 19 minutes of wall time, of which the
-picxo configuration's rows took 942 s and its planted fault 8 s; the two drawn blocks'
-configurations took under a minute each with DRC, LVS and extraction.
+ngspice's own analysis time of each bench, summed over its corners and mismatch samples
+(for the model bench, over its three ngspice runs a corner), as `.ci/run` prints it, from
+the fresh-clone CI run of commit ca250e0 (2026-12-24, 8 cores). That run took 36 minutes
+of wall time, against an aim of 30, of which the picxo configuration's faults check took
+394 s; the two drawn blocks' configurations took under a minute each with DRC, LVS and
+extraction.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| kick | 4 | 1885 |
-| startup | 4 | 1375 |
-| testedge | 4 | 1186 |
-| clock (with clock_test) | 8 | 870 |
-| testmode | 80 | 422 |
-| supply | 1 | 353 |
-| detector_match | 80 | 234 |
-| hold_start | 4 | 79 |
-| loopnoise, rneg, loop, colpitts_divider | 16 | 26 |
-| slicer_rest, slicer_match, bias_loop_gain | 88 | not printed |
+| kick | 4 | 3124 |
+| startup | 4 | 2447 |
+| testedge | 4 | 1827 |
+| clock (with clock_test) | 8 | 1487 |
+| slicer_match | 80 | 1405 |
+| model | 4 | 724 |
+| testmode | 80 | 586 |
+| supply | 1 | 490 |
+| detector_match | 80 | 355 |
+| hold_start | 4 | 122 |
+| rneg, loop, loopnoise, slicer_rest, bias_loop_gain, colpitts_divider | 24 | 47 |
+| selftest, reset, flow | 3 | no ngspice run |
 
-That is about 107 CPU-minutes in all, against the 45 first budgeted, because the kick,
-startup and testedge transients take 5 to 8 minutes a corner at one thread. The slicer
-benches and the bias loop's gain bench did not print their analysis time in that run;
-they print it now. The fresh-clone CI run of the same commit, with other work sharing
-the machine, took 26 minutes and printed 148 CPU-minutes in all (slicer_match 796 s over
-its 80 runs).
+That is about 210 CPU-minutes in all. The same benches took about half as long in the
+runs of the previous commits (kick 1885 s, startup 1375 s), with no circuit changed; we
+did not look into why, and the release run of the same tree took 37 minutes. The
+kick, startup and testedge transients, at 6 to 13 minutes a corner on one thread, set
+the wall time. The self-test bench takes about 80 s (Icarus 62 s, Verilator 15 s) and
+the flow about a minute.
