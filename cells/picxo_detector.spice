@@ -24,16 +24,13 @@ xc_couple peak_gate xg sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; about 60 fF, gat
 c_couple_plate xg vss 9f ; est. bottom plate, 0.15 of xc_couple
 
 * peak gate bias, 1.4 Mohm in four strips
-* The poly capacitance to substrate is not in the kit model, so it is placed at the taps
-* (0.1 fF/um est.). It sets the loss seen at xg, and a longer chain does not help.
+* The kit's resistor model puts each strip's capacitance to the substrate at its two
+* ends. It sets the loss seen at xg, and a longer chain does not help.
 xr_peak1 peak_gate peak_tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 ; narrowest, least fF per ohm
 xr_peak2 peak_tap1 peak_tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xr_peak3 peak_tap2 peak_tap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xr_peak4 peak_tap3 gate_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-c_peak_tap1 peak_tap1 vss 5f ; est. poly
-c_peak_tap2 peak_tap2 vss 5f ; est. poly
-c_peak_tap3 peak_tap3 vss 5f ; est. poly
-c_peak_gate peak_gate vss 4.5f ; est. half strip and wire
+c_peak_gate peak_gate vss 2f ; est. wire
 
 * replica gate, built as the peak gate with its coupling plate on vss
 xc_replica replica_gate vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; same as xc_couple
@@ -41,10 +38,7 @@ xr_replica1 replica_gate replica_tap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xr_replica2 replica_tap1 replica_tap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xr_replica3 replica_tap2 replica_tap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
 xr_replica4 replica_tap3 gate_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=50
-c_replica_tap1 replica_tap1 vss 5f ; est. poly
-c_replica_tap2 replica_tap2 vss 5f ; est. poly
-c_replica_tap3 replica_tap3 vss 5f ; est. poly
-c_replica_gate replica_gate vss 4.5f ; est. half strip and wire
+c_replica_gate replica_gate vss 2f ; est. wire
 
 * followers
 * Each follower sits in its own p-well on deep n-well with the bulk on its source.

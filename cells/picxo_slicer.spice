@@ -29,8 +29,6 @@ xcsn1 sn1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * us.
 xrsp sp1 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
 xrsn sn1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
-csp1 sp1 vss 13f $ est. half of xrsp
-csn1 sn1 vss 13f $ est. half of xrsn
 cs1 s1 vss 2f $ est. wire
 
 * first tee: in to mean 1.5 Mohm, mean to s1 100 kohm
@@ -41,15 +39,8 @@ xra2 ra1 ra2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
 xra3 ra2 ra3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
 xra4 ra3 ra4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
 xra5 ra4 mean vss sky130_fd_pr__res_xhigh_po w=0.35 l=52
-cra0 in vss 3.9f $ est. poly, 0.15 fF/um
-cra1 ra1 vss 7.8f
-cra2 ra2 vss 7.8f
-cra3 ra3 vss 7.8f
-cra4 ra4 vss 7.8f
-cra5 mean vss 3.9f
 xcm mean vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrb mean s1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-crb s1 vss 2.6f $ est. poly
 
 * second stage, a copy of the first coupled from s1
 * Being the same inverting stage, it undoes the first one's duty error at
@@ -65,21 +56,14 @@ xcsp2 sp2 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcsn2 sn2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrsp2 sp2 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
 xrsn2 sn2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
-csp2 sp2 vss 13f $ est. half of xrsp2
-csn2 sn2 vss 13f $ est. half of xrsn2
-cs2b square vss 2f $ est. wire
+csq square vss 2f $ est. wire
 
 * second tee: in2 to mean2 1 Mohm, mean2 to square 100 kohm
 xrc1 in2 rc1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=58
 xrc2 rc1 rc2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=58
 xrc3 rc2 mean2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=58
-crc0 in2 vss 4.35f $ est. poly
-crc1 rc1 vss 8.7f
-crc2 rc2 vss 8.7f
-crc3 mean2 vss 4.35f
 xcm2 mean2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrd mean2 square vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-crd square vss 2.6f $ est. poly
 
 * comparator, square against mean2, 2 uA tail
 * xna is 25% wider than xnb. The few mV of offset park s2 low and clk low with
@@ -118,6 +102,7 @@ cclk clk vss 3f $ est. wire to the pin
 
 * bottom plates on vdd
 * Plates with c1 on vss need no estimate. Those on vdd (xcib, xcsp1, xcsp2,
-* xcrp) and the supply halves of the four legs come to about 350 fF.
-cvdd vdd vss 350f
+* xcrp) come to about 330 fF, 0.15 of their 2.2 pF. The poly strips need none,
+* because the kit's resistor model puts their capacitance at both ends.
+cvdd vdd vss 330f
 .ends picxo_slicer

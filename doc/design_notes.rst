@@ -226,6 +226,16 @@ I0 at 14.4 to 14.6 uA 30 us after ibias except at ss_cold (9.9 uA).
 Model and self-test
 -------------------
 
+**The slicer's and detector's poly capacitance was counted twice.** Both schematics
+put an estimate of each res_xhigh_po strip's capacitance at its ends (0.1 to 0.15 fF/um),
+and the detector's comment said that the kit model had none. The kit's model of
+res_xhigh_po does carry it, through its res_po parasitic at both ends, as the Rg line
+had already shown. The estimates are gone, and only wire estimates are left. With the
+loss at the detector's gate lower, the detector reads more of the gate amplitude (303.6
+against 270.6 mV at tt, model bench), the model's amplitude error at tt rose from 2.6 to
+3.1%, and rneg at ff_hot_low_supply rose from 322.7 to 325.0 ohm (rneg bench). The
+model's defaults follow the new tt parameters.
+
 **The tck side released reset with no synchroniser.** The first RTL cleared the
 sequencer straight from rst_n and released it on whatever tck edge followed, so a tester
 that let go of rst_n close to a rising tck could leave part of the state machine in

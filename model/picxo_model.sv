@@ -21,13 +21,13 @@ module picxo_model #(
   parameter real N_UT_TEST_V = 40.60e-3,
 
   // network at M1's gate, source and drain at 16 MHz
-  parameter real CG_F  = 2.064e-12,  // gate to ground, C0 and the blocks on xg included
+  parameter real CG_F  = 2.056e-12,  // gate to ground, C0 and the blocks on xg included
   parameter real C1_F  = 1.102e-12,  // gate to source, M1 included
   parameter real C2_F  = 6.166e-12,  // source to ground, the error amplifier's input included
   parameter real CGD_F = 54.7e-15,
   parameter real CSD_F = 100.6e-15,
   parameter real CD_F  = 21.46e-12,  // drain bypass
-  parameter real GG_S  = 1.113e-6,   // loss at the gate
+  parameter real GG_S  = 0.969e-6,   // loss at the gate
   parameter real GS_S  = 16.36e-6,   // loss at the source, Rs included
   parameter real GD_S  = 326.7e-6,   // drain diode
   parameter real GDS_S = 5.90e-6,    // M1's output conductance
@@ -35,8 +35,8 @@ module picxo_model #(
   // start, bias loop, slicer and detector
   parameter real START_AMP_V        = 1.0e-6,
   parameter real BIAS_TAU_S         = 10.0e-6,
-  parameter real SLICER_THRESHOLD_V = 4.77e-3,
-  parameter real DET_COUPLING       = 0.681,
+  parameter real SLICER_THRESHOLD_V = 3.62e-3,
+  parameter real DET_COUPLING       = 0.729,
   parameter real DET_N_UT_V         = 45.0e-3,
 
   // supply current, and the core current noise at 1 kHz with the loop closed
