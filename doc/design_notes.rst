@@ -59,7 +59,7 @@ backwards, and its unit tests carry both cases.
 51 us, as ibias arrived, with "timestep too small" at vdd's branch. Its cause and the run
 that went through are under "Drawing the core" below.
 
-**MIM plate orientation in the first slicer and detector.** The block briefs gave c0 as
+**MIM plate orientation in the first slicer and detector.** The first netlists took c0 as
 the bottom plate. In the kit c0 is the top plate (capm) and c1 the bottom (met3). The
 slicer's and detector's capacitors were turned round afterwards, so that the bottom plate
 sits where their estimates and comments put it: on xg for both coupling capacitors, and on
@@ -236,6 +236,18 @@ against 270.6 mV at tt, model bench), the model's amplitude error at tt rose fro
 3.1%, and rneg at ff_hot_low_supply rose from 322.7 to 325.0 ohm (rneg bench). The
 model's defaults follow the new tt parameters.
 
+**The weak part clocked through the window.** The release run after the capacitance
+mend reported two selftest_bench failures: the weak_core case passed in both simulators
+(count 256), and with it the window_15 fault was caught by a bench that already failed.
+The weak part had 5 uA of core current, so its small-signal Rneg in test mode (2 uA) was
+48 ohm, only 12 ohm short of Rm. Its envelope fell by a factor of about 30 over the 2^14
+tck wait and still held 3.8 mV at the window, above the slicer threshold, which had
+fallen from 4.77 to 3.62 mV with the lower loss at the slicer's input. A part that
+short of margin would ring through a production tester too. The weak part now has
+3.5 uA: 94 ohm in normal mode and 29 ohm in test mode (model), so its 102 mV falls to
+about 0.02 mV over the wait. The bench reads 0 failures with the weak part failing, and
+10 with the window_15 fault applied (selftest bench, Icarus and Verilator).
+
 **The tck side released reset with no synchroniser.** The first RTL cleared the
 sequencer straight from rst_n and released it on whatever tck edge followed, so a tester
 that let go of rst_n close to a rising tck could leave part of the state machine in
@@ -243,12 +255,6 @@ reset and part out of it. The flow's constraints had to ask the tester to releas
 away from tck. rst_n now goes through a two-flop release synchroniser on tck, as the
 count side already did on clk_xo, and the constraint is gone (reset and selftest benches,
 flow bench: 17.08 ns of setup slack and 0.089 ns of hold slack).
-
-**The start-up plot read the wrong units.** The plot script took the model's start-up
-record as seconds and volts, while the model writes milliseconds and millivolts, so the
-first picture put the start-up at microseconds. The script now reads the record in the
-model's own units and draws all four corners from the model_start runs of
-``make curves``.
 
 **The model's amplitude sits 2 to 3% above the transistors'.** At every corner the model
 bench puts the model's steady gate amplitude 1.8 to 2.6% above the transistor run's (for

@@ -216,7 +216,7 @@ Review of the first cut
      - clock bench duty cycle, normal and test mode: 47.8 to 48.8% at every corner.
        supply bench at tt: 56.7 uA before the crystal rings, 57.5 uA oscillating. slicer
        bench (schematic): 47.1 to 48.8% at 80, 200 and 600 mV at every corner. In the
-       README's results; no gate, as the issue asked. Fixed.
+       README's results, with no gate on either. Fixed.
    * - V5
      - serious
      - The core schematics used undrawable resistors and MIMs over 30 um.
@@ -244,7 +244,8 @@ Review of the first cut
    * - V8
      - minor
      - noise_cut is 16.5 to 19.2 dB against 20.
-     - No attempt in this issue; four attempts are recorded in the design notes.
+     - No new attempt after the first cut; four attempts are recorded in the design
+       notes.
      - Row noise_cut: 16.5 dB at ff_hot_low_supply, 16.6 at ff_hot, 17.9 at tt, 19.2 at
        ss_cold (extracted core). Pending.
 

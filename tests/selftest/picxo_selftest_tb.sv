@@ -15,10 +15,12 @@ module picxo_selftest_tb;
   localparam int SLOW   = 3;
   localparam int DOUBLE = 4;
 
-  // A weak core sustains at its own I0 but not at 0.4 of it. The part at twice the
-  // frequency gets four times the current, because gm_crit grows with the square of
-  // frequency and the counter must see it ring.
-  localparam real WEAK_I0_A   = 5.0e-6;
+  // A weak core sustains at its own I0 but not at 0.4 of it: at 3.5 uA the model's
+  // small-signal Rneg is 94 ohm, at 1.4 uA 29 ohm against Rm 60 ohm, so its 102 mV
+  // falls to about 0.02 mV over the 2^14 tck wait, far below the slicer's threshold.
+  // The part at twice the frequency gets four times the current, because gm_crit
+  // grows with the square of frequency and the counter must see it ring.
+  localparam real WEAK_I0_A   = 3.5e-6;
   localparam real DOUBLE_I0_A = 4.0 * 14.35e-6;
 
   logic       tck        = 1'b0;

@@ -131,14 +131,14 @@ window before the kick.
 The supply bench runs at tt only, as the specification bounds the current there (57.5 uA
 oscillating); the clock bench averages the current over its counted window, ibias
 included. The slicer's own rest bench gives the slicer alone 10.6 uA at rest at tt (9.5 to 11.3 uA
-over the corners), and its duty bench 47.1 to 48.8% at 80, 200 and 600 mV of gate
-amplitude at every corner (schematic, `make blocks`).
+over the corners), and its duty bench 46.8 to 50.0% at 80, 200 and 600 mV of gate
+amplitude at every corner (slicer_rest and slicer benches of `benches/blocks.toml`,
+schematic, run on this tree).
 
-The detector's transfer at the kick's amplitude is 0.46 at ff_hot_low_supply (221 mV for
-477 mV) and 0.57 at ss_cold (307 mV for 535 mV). The detector's
-own bench at tt gives 18, 62, 174 and 297 mV for gate amplitudes of 100, 200, 400 and
-600 mV at a gate dc level of 1.0 V, and the same 174 mV for 400 mV with the dc level at
-0.6 V or at 1.45 V (detector bench, schematic, rerun for this table).
+The detector's own bench at tt gives 21, 69, 193 and 326 mV for gate amplitudes of 100,
+200, 400 and 600 mV at a gate dc level of 1.0 V, and the same 193 mV for 400 mV with the
+dc level at 0.6 V or at 1.45 V (detector bench of `benches/blocks.toml`, schematic, run
+on this tree).
 
 ### Layout
 
