@@ -5,7 +5,7 @@ PICXO is a 16 MHz crystal oscillator for the frequency reference of a low-power 
 SKY130. The crystal hangs from one pin (xg) to ground, and a single NMOS in a Colpitts
 connection presents at least 300 ohm of negative resistance to its 60 ohm motional arm
 at every corner, so a crystal five times worse than nominal still starts. The core runs
-from about 14.5 uA and the whole macro from about 57 uA at 1.8 V. A peak detector reports
+from about 14.4 uA and the whole macro from about 57 uA at 1.8 V. A peak detector reports
 the amplitude on two pins, a self-biased slicer gives a CMOS clock, and a test pin drops
 the core to 0.4 times its current for the production self-test, which a small
 synthesised block runs on the tester's 1 MHz clock.
@@ -18,13 +18,14 @@ Colpitts divider, and M1 sits in its own p-well tied to its source, so its body 
 load the divider. The core's current is held by a dc-coupled loop after Rohde: the
 source current flows through Rs, and an integrating amplifier drives the gate through
 Rg of 10 Mohm until the source voltage equals the drop of Iref (about ten times the
-host's current) across Rref. I0 is therefore Iref times Rref over Rs, about 14.5 uA. Because the loop holds the
+host's current) across Rref. I0 is therefore Iref times Rref over Rs, 14.1 to 14.5 uA over the corners (operating point of the model bench). Because the loop holds the
 mean current, the amplitude settles where M1's large-signal transconductance falls to
 the critical value of the tank, and the loop also feeds the core's low-frequency noise
 back to the gate in antiphase. A low-pass filter on the reference keeps the
 amplifier's reference quiet, and a window comparator closes a switch across it while
 the reference is moving (power-up, a late ibias, each test edge), so the current
-settles within about 30 us.
+is within 1.1% of its final value 30 us after the supply ramp at tt and at the fast
+corners, and within 2% by 80 us at ss_cold (startup bench, extracted).
 
 The five-leg mirror takes the host's 1 uA at ibias and sets every current in the macro.
 With test high, three of the five Iref legs are switched off, so Iref, and with it I0,
@@ -69,7 +70,7 @@ Pins
      - ground and substrate
    * - xg
      - analog
-     - 1.06 to 1.36 V dc at rest, 0.74 to 1.01 V mean and 477 to 535 mV peak while
+     - 1.06 to 1.35 V dc at rest, 0.74 to 1.00 V mean and 482 to 552 mV peak while
        oscillating
      - crystal to ground; C0 of 2 pF covers crystal, package and pad
    * - ibias
@@ -91,7 +92,7 @@ Pins
    * - amp_ref
      - output
      - analog, high impedance
-     - replica output; amp minus amp_ref is 0.46 to 0.57 of the peak gate amplitude
+     - replica output; amp minus amp_ref is 0.52 to 0.62 of the peak gate amplitude
 
 Operating conditions
 --------------------
@@ -128,9 +129,9 @@ its schematic alone.
      - Source
    * - Negative resistance at 16 MHz, C0 included
      - at least 300
-     - 322.7
-     - 387.6
-     - 468.9
+     - 325.0
+     - 391.3
+     - 473.8
      - ohm
      - extracted, rneg
    * - Test-mode over normal core current, 20 mismatch samples a corner
@@ -142,14 +143,14 @@ its schematic alone.
      - extracted, test_ratio
    * - Peak gate amplitude, Q 1,000 crystal after a kick
      - 200 to 600
-     - 477.2
-     - 512.6
-     - 534.8
+     - 482.1
+     - 523.9
+     - 552.2
      - mV
      - extracted, amplitude
    * - Supply current, oscillating, clk into 50 fF
      - at most 60 at tt
-     - 54.2
+     - 54.3
      - 57.5
      - 60.6
      - uA
@@ -184,23 +185,23 @@ its schematic alone.
      - extracted, clock_test
    * - clk duty cycle, normal and test mode
      -
-     - 47.8
-     - 47.8 to 48.8
-     - 48.8
+     - 47.6
+     - 48.8 to 48.9
+     - 49.7
      - %
      - extracted, clock bench
    * - Start-up, 1 us supply ramp to a steady clock, Q 1,000 crystal
      - at most 100
-     - 37.9
-     - 37.9
-     - 47.0
+     - 36.3
+     - 36.3
+     - 44.8
      - us
      - extracted, startup
    * - amp minus amp_ref over the peak gate amplitude
      - 0.3 to 0.7 (own)
-     - 0.463
-     - 0.523
-     - 0.575
+     - 0.520
+     - 0.577
+     - 0.625
      -
      - extracted, detector_transfer
    * - amp minus amp_ref with no signal, 20 mismatch samples
@@ -212,23 +213,23 @@ its schematic alone.
      - schematic, detector_zero_match
    * - clk duty cycle at 200 mV, 20 mismatch samples
      - 45 to 55 (own)
-     - 45.4
-     - 45.8 to 50.6
-     - 51.0
+     - 45.6
+     - 46.4 to 51.7
+     - 52.4
      - %
      - schematic, slicer_duty_match
    * - M1 gate-drain voltage after a test edge
      - at most 1.95 (own)
      - 0.89
      - 1.29
-     - 1.63
+     - 1.64
      - V
      - extracted, test_edge_vgd
    * - Model amplitude error against the transistors
      - at most 10
-     - 1.8
-     - 2.6
-     - 2.6
+     - 2.1
+     - 3.1
+     - 3.1
      - %
      - model, model_amplitude
    * - Phase noise at 1 kHz, Leeson estimate from .noise
@@ -273,9 +274,7 @@ spec/table.md and run logs hold every figure here. The clock bench averages the 
 current over 12 to 28 us of its run, ibias included. The specification bounds the
 supply current at tt only; it is 60.6 uA at ff_hot. The row noise_cut is the only
 figure that misses its limit; it is on the pending list with four recorded attempts
-(see Unmet figures). After that run the self-test's two release synchronisers became one
-small module; the self-test rows come from the selftest, reset and flow benches run again
-on this tree, which changed only the two slacks (17.28 and 0.086 ns in the release run).
+(see Unmet figures).
 
 Supply current
 --------------
@@ -325,11 +324,40 @@ Start-up
 --------
 
 From a 1 us supply ramp with ibias present, the bias loop closes its fast-settle switch,
-settles I0 within about 30 us and opens the switch again. The self-biased slicer rests
-with clk low and starts toggling at a few millivolts of gate amplitude. With the Q 1,000
-crystal of the startup bench, the clock is steady 37.9 to 47.0 us after the ramp
+brings I0 near its final value and opens the switch again. The startup bench reads I0
+30 us after the ramp, and again at 110 to 120 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Startup bench, extracted
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+   * - I0 30 us after the ramp (uA)
+     - 14.53
+     - 9.74
+     - 14.64
+     - 14.46
+   * - I0 80 us after the ramp (uA)
+     - 14.38
+     - 14.40
+     - 14.61
+     - 14.47
+   * - I0 110 to 120 us after the ramp (uA)
+     - 14.38
+     - 14.15
+     - 14.54
+     - 14.31
+
+The self-biased slicer rests with clk low and starts toggling at a few millivolts of
+gate amplitude (3.6 mV at tt, 2.8 to 5.9 mV over the corners, model bench). With the
+Q 1,000 crystal of the startup bench, the clock is steady 36.3 to 44.8 us after the ramp
 (extracted, startup row). A late ibias (50 us after the supply) gives a steady clock
-41.1 to 58.8 us after ibias (extracted, ``make review-startup``).
+40.3 to 59.0 us after ibias (extracted, ``make review-startup``; at ff_hot_low_supply
+that run stops at the end of ibias's ramp with "timestep too small", and the figure there
+is from the same deck with a 1 ns maximum step, see the design notes).
 
 The production crystal, at Q 50,000, is too slow for a transistor run. The model, on
 parameters from each corner's block runs (``make curves``, bench model_start), gives:
@@ -343,35 +371,35 @@ parameters from each corner's block runs (``make curves``, bench model_start), g
      - ff_hot
      - ff_hot_low_supply
    * - first clk edge, normal mode (ms)
-     - 1.56
-     - 1.22
-     - 2.03
-     - 2.07
+     - 1.50
+     - 1.16
+     - 1.95
+     - 1.98
    * - 90% of the final amplitude, normal mode (ms)
-     - 4.01
-     - 3.54
-     - 4.52
-     - 4.55
+     - 4.02
+     - 3.57
+     - 4.51
+     - 4.54
    * - final gate amplitude, normal mode (mV)
-     - 549
-     - 568
-     - 519
-     - 511
+     - 563
+     - 588
+     - 525
+     - 517
    * - first clk edge, test mode (ms)
-     - 4.76
-     - 3.19
-     - 7.15
-     - 7.38
+     - 4.50
+     - 3.02
+     - 6.79
+     - 6.99
    * - 90% of the final amplitude, test mode (ms)
-     - 8.42
-     - 6.29
-     - 11.33
-     - 11.55
+     - 8.31
+     - 6.25
+     - 11.18
+     - 11.40
    * - final gate amplitude, test mode (mV)
-     - 203
-     - 216
-     - 185
-     - 182
+     - 209
+     - 225
+     - 188
+     - 184
 
 .. image:: picxo_startup.png
 
@@ -414,7 +442,7 @@ A run goes as follows:
 
 1. A rising start raises test_mode and clears done, pass and the count.
 2. The block waits 2^14 tck periods (16.4 ms). The production crystal needs up to
-   11.6 ms to settle at its test-mode amplitude after a start from rest (model, table
+   11.4 ms to settle at its test-mode amplitude after a start from rest (model, table
    above), and a core with too little margin would still count on the crystal's stored
    energy after a shorter wait.
 3. A window of exactly 16 tck periods opens. It crosses into clk_xo through a two-stage
@@ -460,15 +488,15 @@ crystal's Q loaded by the core's own losses.
      - 1.47
      - 1.48
    * - power in the crystal (uW)
-     - 0.85
-     - 0.96
-     - 0.72
-     - 0.70
+     - 0.89
+     - 1.02
+     - 0.74
+     - 0.71
    * - loaded Q
-     - 38,900
-     - 38,700
-     - 38,500
-     - 38,400
+     - 39,700
+     - 39,700
+     - 38,800
+     - 38,600
    * - phase noise at 1 kHz, estimate (dBc/Hz)
      - -147.5
      - -149.9
@@ -487,7 +515,7 @@ are not needed, because C1 and C2 are on chip, and the macro has no frequency tr
 **ibias.** Drive 1.0 uA into ibias from the host's reference. The pin is the gate and
 drain of an NMOS diode to vss, so the source must reach one gate-source voltage above
 ground. Every current in the macro scales with it. ibias may arrive after the supply;
-the clock is then steady within 41 to 59 us of ibias (``make review-startup``).
+the clock is then steady within 40 to 59 us of ibias (``make review-startup``).
 
 **test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
 CMOS input to the mirror's switches and must not float. After a test edge while the crystal
@@ -496,10 +524,10 @@ test_edge_residual), and M1's gate-drain voltage stays below 1.95 V (own row
 test_edge_vgd).
 
 **clk.** clk drives at most 50 fF. It rests low while the crystal is still, and its duty
-cycle is 47.8 to 48.8% with the production crystal.
+cycle is 47.6 to 49.7% with the production crystal (clock bench, both modes).
 
 **amp and amp_ref.** Read the difference with a high-impedance input (a comparator or an
-ADC buffer); amp minus amp_ref is 0.46 to 0.57 of the peak gate amplitude.
+ADC buffer); amp minus amp_ref is 0.52 to 0.62 of the peak gate amplitude.
 
 Curves
 ------

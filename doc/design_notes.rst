@@ -218,10 +218,19 @@ is 0.11 mV (hold_start bench, extracted core).
 is the breakpoint where ibias's ramp ends, while the old slicer's first stage woke (its
 nodes moved fastest there). The cause was not isolated further: the same run on the
 drawable schematic (fixed-width resistors, MIM arrays) completed with no other change,
-and with the extracted core and the new slicer ``make review-startup`` completes at all
-four corners. The clock is steady 41.1 us after ibias at tt, 50.0 us at ss_cold, 54.1 us
-at ff_hot and 58.8 us at ff_hot_low_supply (91.1 to 108.8 us from the supply ramp), with
-I0 at 14.4 to 14.6 uA 30 us after ibias except at ss_cold (9.9 uA).
+and with the extracted core and the new slicer ``make review-startup`` completed at all
+four corners. After the slicer's and detector's capacitance mend (below) the same run
+stopped again, now at ff_hot_low_supply, at 51.0 us with "timestep too small" at the
+core's supply branch (vxd). Its deck, run by hand with nothing else changed, stopped at
+the same point; it completed with a 1 ns maximum step, with Gear integration, with a
+2 us ibias ramp, and when the run ended at 53 us. The three complete 120 us runs agree
+on I0 80 us after the ramp (14.45 uA in each) and within 0.4% at the end, so we take the
+stop as the trapezoidal solver's at the ramp's corner, not as an event in the circuit;
+the solver's failure itself was not explained. ``make review-startup`` still runs the
+bench as CI does and stops there at that corner. With the 1 ns step the clock is steady
+59.0 us after ibias at ff_hot_low_supply; the review run gives 40.3 us at tt, 49.2 us at
+ss_cold and 54.8 us at ff_hot (90.3 to 109.0 us from the supply ramp), with I0 at 14.4 to
+14.6 uA 30 us after ibias except at ss_cold (9.9 uA).
 
 Model and self-test
 -------------------
@@ -257,8 +266,8 @@ count side already did on clk_xo, and the constraint is gone (reset and selftest
 flow bench: 17.08 ns of setup slack and 0.089 ns of hold slack).
 
 **The model's amplitude sits 2 to 3% above the transistors'.** At every corner the model
-bench puts the model's steady gate amplitude 1.8 to 2.6% above the transistor run's (for
-example 527.9 against 514.3 mV at tt, model bench). The describing function takes M1 as
+bench puts the model's steady gate amplitude 2.1 to 3.1% above the transistor run's (for
+example 541.1 against 525.0 mV at tt, model bench in the release run). The describing function takes M1 as
 an exponential device at its operating point's n UT. We expect the current peaks at
 500 mV to reach moderate inversion, where the fundamental grows more slowly, but no run
 has isolated that. The figure is left as it is, because the row allows 10% and any

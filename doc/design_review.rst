@@ -7,9 +7,9 @@ first cut was then reviewed as built (cases V1 to V8). Each table keeps each fai
 case, its severity, the fix or the reason for none, and the test or run that covers it,
 with the result of that run. The first two tables quote the runs made when each case was
 closed, on the first cut's schematic with estimated wire loads. The third quotes the
-last whole run of ``make test`` (2026-12-24), in which picxo_colpitts and
-picxo_bias_loop are simulated from their extracted layouts and the other blocks from
-their schematics. A run named ``make review-*`` is a make target outside CI, and a row
+release run of 2026-12-24 (``signoff run signoff/picxo.toml --release``), in which
+picxo_colpitts and picxo_bias_loop are simulated from their extracted layouts and the
+other blocks from their schematics. A run named ``make review-*`` is a make target outside CI, and a row
 name is a row of ``signoff run``.
 
 First review
@@ -135,8 +135,8 @@ Second review
        80 mV in test mode, and the self-test counts after 8.2 ms.
      - The settle wait becomes 2^14 tck periods, and the self-test bench gets a start
        from a crystal at rest.
-     - The model's start-up from rest in test mode reaches 80 mV at 4.5 to 9.5 ms and
-       90% of its amplitude at 6.3 to 11.6 ms, ff_hot_low_supply slowest
+     - The model's start-up from rest in test mode reaches 80 mV at 4.4 to 9.3 ms and
+       90% of its amplitude at 6.3 to 11.4 ms, ff_hot_low_supply slowest
        (``make curves``, model_start, model on each corner's block runs). The self-test
        bench's from_rest case starts the run right after power-up and passes with 256
        edges. Fixed.
@@ -182,10 +182,10 @@ Review of the first cut
        tee, so its input sees no Miller feedback (design notes, Blocks). The Iref
        mirror's ratio went from 1:10 to 1:10.5 (its diode at w = 9.5 um), which
        raises I0 by 5% against the extracted core's added capacitance at xs.
-     - Row rneg: 322.7 ohm at ff_hot_low_supply, 325.9 at ff_hot, 387.6 at tt, 468.9 at
-       ss_cold (extracted core). Row amplitude at ss_cold 534.8 mV, against 524 mV
-       before and 600 at most. ``make review-xg`` at ff_hot_low_supply: slicer 0.23 uS
-       and 17.8 fF, detector 0.38 uS and 28.4 fF, Rg line -0.28 uS, amplifier through
+     - Row rneg: 325.0 ohm at ff_hot_low_supply, 328.2 at ff_hot, 391.3 at tt, 473.8 at
+       ss_cold (extracted core). Row amplitude at ss_cold 552.2 mV, against 524 mV
+       before and 600 at most. ``make review-xg`` at ff_hot_low_supply: slicer 0.18 uS
+       and 13.4 fF, detector 0.37 uS and 25.4 fF, Rg line -0.28 uS, amplifier through
        xs -1.46 uS and 3.53 pF, the core's own divider -28.9 uS (schematic). Fixed.
    * - V2
      - major
@@ -203,19 +203,21 @@ Review of the first cut
        small".
      - The run on the drawable schematic went through with no other change, and the
        cause was not isolated further (design notes, Drawing the core).
-     - ``make review-startup`` (extracted core): completes at all four corners. Clock
-       steady 41.1 us after ibias at tt, 50.0 us at ss_cold, 54.1 us at ff_hot and 58.8 us
-       at ff_hot_low_supply; I0 30 us after ibias 14.5, 9.9, 14.6 and 14.4 uA. Fixed as
-       a run; the solver's failure itself was not explained.
+     - ``make review-startup`` (extracted core, after the capacitance mend): completes
+       at tt, ss_cold and ff_hot, and stops at 51.0 us at ff_hot_low_supply as before;
+       the same deck completes there with a 1 ns maximum step or Gear integration.
+       Clock steady 40.3 us after ibias at tt, 49.2 us at ss_cold, 54.8 us at ff_hot and
+       59.0 us at ff_hot_low_supply (1 ns step); I0 30 us after ibias 14.5, 9.9, 14.6 and
+       14.4 uA. Open as a solver stop at one corner; its cause was not explained.
    * - V4
      - major
      - The slicer at rest conducted through its output inverter, and its duty cycle was
        66.7% at 80 mV at ss_cold.
      - The rebuilt slicer rests with clk low (a comparator with a deliberate offset) and
        its stages starved; its output pair is fed by a buffer.
-     - clock bench duty cycle, normal and test mode: 47.8 to 48.8% at every corner.
+     - clock bench duty cycle, normal and test mode: 47.6 to 49.7% at every corner.
        supply bench at tt: 56.7 uA before the crystal rings, 57.5 uA oscillating. slicer
-       bench (schematic): 47.1 to 48.8% at 80, 200 and 600 mV at every corner. In the
+       bench (schematic): 46.8 to 50.0% at 80, 200 and 600 mV at every corner. In the
        README's results, with no gate on either. Fixed.
    * - V5
      - serious
@@ -250,8 +252,8 @@ Review of the first cut
        ss_cold (extracted core). Pending.
 
 Mismatch rows from the same run, 20 fixed-seed samples a corner: the detector reads
--5.1 to 5.9 mV with no signal (detector_zero_match) and 0.378 to 0.495 of a 400 mV gate
+-5.1 to 5.9 mV with no signal (detector_zero_match) and 0.426 to 0.536 of a 400 mV gate
 amplitude (detector_400_match); the filter residual with the window comparator's
 mismatch is 0.094 mV at most (filter_residual_match, extracted core); the slicer's duty
-cycle at 200 mV is 45.4 to 51.0% (slicer_duty_match, schematic), whose low end sits
+cycle at 200 mV is 45.6 to 52.4% (slicer_duty_match, schematic), whose low end sits
 near the project's own bound of 45%.

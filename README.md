@@ -4,7 +4,7 @@ PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 rad
 draws about 57 uA (supply bench at tt, extracted core) from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
 single NMOS in a Colpitts connection presents at least 300 ohm of negative resistance to
 its 60 ohm motional arm. A dc-coupled bias loop after Rohde senses the core's source
-current, holds it at about 14.5 uA (startup bench, settled, tt, extracted core) through a resistor ratio from
+current, holds it at about 14.4 uA (startup bench, 110 to 120 us after the supply ramp, tt, extracted core) through a resistor ratio from
 the host's 1 uA, and feeds the core's
 low-frequency noise back to the gate in antiphase. A peak detector reports the amplitude,
 a self-biased slicer gives the clock, and a five-leg mirror sets every current and drops
@@ -34,12 +34,12 @@ SystemVerilog model of the oscillator serves the chip's own simulations. The dat
 |---|---|---|---|
 | vdd | supply | 1.6 to 1.95 V | only supply |
 | vss | ground | 0 V | substrate and ground |
-| xg | analog | 1.06 to 1.36 V dc at rest | crystal to ground; C0 of 2 pF covers crystal, package and pad |
+| xg | analog | 1.06 to 1.35 V dc at rest | crystal to ground; C0 of 2 pF covers crystal, package and pad |
 | ibias | input | 1.0 uA | current driven into the pin by the host's reference |
 | test | input | CMOS | high: core at 0.4 times its current |
 | clk | output | CMOS | 16 MHz clock into at most 50 fF |
 | amp | output | analog | peak-follower output |
-| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.46 to 0.57 of the peak gate amplitude (see below) |
+| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.52 to 0.62 of the peak gate amplitude (row detector_transfer) |
 
 The self-test block has its own pins (tck, rst_n, start, clk_xo, test_mode, done, pass);
 the datasheet gives them with the test's sequence.
@@ -59,37 +59,33 @@ low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | Source |
 |---|---|---|---|---|---|---|
-| rneg, negative resistance at 16 MHz, C0 included | at least 300 ohm | 387.6 | 468.9 | 325.9 | 322.7 | extracted core |
+| rneg, negative resistance at 16 MHz, C0 included | at least 300 ohm | 391.3 | 473.8 | 328.2 | 325.0 | extracted core |
 | test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.400 to 0.408 | 0.399 to 0.407 | 0.402 to 0.408 | 0.401 to 0.408 | extracted core |
 | supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.5 | | | | extracted core |
-| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 512.6 | 534.8 | 484.3 | 477.2 | extracted core |
+| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 523.9 | 552.2 | 489.1 | 482.1 | extracted core |
 | phase_margin of the bias loop (deg) | at least 55 | 78.5 | 78.9 | 77.2 | 77.0 | extracted core |
 | noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 17.9 | 19.2 | 16.6 | 16.5 | extracted core, missed |
-| clock_tt and clock, cycles in 16 us | 254 to 258 | 256 | 255 | 256 | 255 | extracted core |
-| startup, supply ramp to a steady clock (us) | at most 100 | 37.9 | 44.5 | 43.8 | 47.0 | extracted core |
-| model_amplitude, model against transistors (%) | at most 10 | 2.64 | 2.38 | 2.08 | 1.85 | model, extracted core |
+| clock_tt and clock, cycles in 16 us | 254 to 258 | 256 | 255 | 256 | 256 | extracted core |
+| startup, supply ramp to a steady clock (us) | at most 100 | 36.3 | 43.1 | 41.6 | 44.8 | extracted core |
+| model_amplitude, model against transistors (%) | at most 10 | 3.08 | 2.55 | 2.35 | 2.08 | model, extracted core |
 | phase_noise (stretch), Leeson at 1 kHz from .noise (dBc/Hz) | at most -130 | -147.5 | -149.9 | -145.2 | -145.0 | model |
 | selftest_bench, failed checks in Icarus and Verilator | 0 | 0 | | | | RTL around the model |
 | selftest_reset, outputs unknown after reset | 0 | 0 | | | | RTL, Icarus |
-| flow_setup_slack and flow_hold_slack (ns) | at least 0 | 17.28 and 0.086 | | | | sky130hd flow, slow and fast |
+| flow_setup_slack and flow_hold_slack (ns) | at least 0 | 17.08 and 0.089 | | | | sky130hd flow, slow and fast |
 | flow_violations | 0 | 0 | | | | sky130hd flow |
-| detector_transfer (own) | 0.3 to 0.7 | 0.523 | 0.575 | 0.465 | 0.463 | extracted core |
+| detector_transfer (own) | 0.3 to 0.7 | 0.577 | 0.625 | 0.522 | 0.520 | extracted core |
 | clock_test (own), cycles in 16 us, test high | 254 to 258 | 255 | 255 | 256 | 256 | extracted core |
-| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.29 | 0.89 | 1.63 | 1.28 | extracted core |
+| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.29 | 0.89 | 1.64 | 1.29 | extracted core |
 | test_edge_residual (own), 32 us after the edge (mV) | at most 1 | 0.05 | 0.17 | 0.02 | 0.04 | extracted core |
 | hold_start_residual (own), 150 us after power-up, four starts (mV) | at most 1 | 0.09 | 0.12 | 0.11 | 0.08 | extracted core |
 | hold_start_switch (own), switch gate after the same starts (V) | at most 0.2 | 2.0e-5 | 1.7e-5 | 1.3e-5 | 1.7e-5 | extracted core |
-| filter_residual_match (own), 20 samples (mV) | at most 1 | 0.0003 | 0.0006 | 0.025 | 0.094 | extracted core |
+| filter_residual_match (own), 20 samples (mV) | at most 1 | 0.0003 | 0.0006 | 0.027 | 0.094 | extracted core |
 | detector_zero_match (own), 20 samples (mV) | -20 to 20 | -5.0 to 5.9 | -5.0 to 5.9 | -5.1 to 5.9 | -5.1 to 5.9 | schematic |
-| detector_400_match (own), 20 samples | 0.3 to 0.7 | 0.424 to 0.450 | 0.469 to 0.495 | 0.378 to 0.404 | 0.378 to 0.404 | schematic |
+| detector_400_match (own), 20 samples | 0.3 to 0.7 | 0.469 to 0.495 | 0.510 to 0.536 | 0.426 to 0.452 | 0.427 to 0.453 | schematic |
 | slicer_rest_settle (own), ripple with no input (mV) | at most 1 | 0.0001 | 0.0001 | 0 | 0 | schematic |
 | slicer_rest_edges (own), clk edges with no input | 0 | 0 | 0 | 0 | 0 | schematic |
-| slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 45.8 to 50.6 | 45.4 to 51.0 | 45.9 to 50.3 | 45.4 to 50.6 | schematic |
+| slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 46.4 to 51.7 | 45.8 to 52.4 | 46.0 to 50.3 | 45.6 to 50.3 | schematic |
 | model_test_ratio (own), test-mode ratio the model is given | 0.36 to 0.44 | 0.405 | 0.405 | 0.406 | 0.405 | extracted core, operating points |
-
-After the release run the self-test's two release synchronisers became one small module;
-the selftest, reset and flow benches run again on this tree give the same figures except
-the slacks, 17.08 and 0.089 ns.
 
 The drawn blocks' own configurations give the core's negative resistance alone (bias set
 by dc sources) of 466.2 to 588.7 ohm, worst at ff_hot_low_supply, and the amplifier's dc
@@ -121,12 +117,12 @@ window before the kick.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low_supply |
 |---|---|---|---|---|
-| clk duty cycle, normal mode (%) | 48.78 | 48.30 | 48.41 | 47.84 |
-| clk duty cycle, test mode (%) | 47.84 | 48.44 | 47.95 | 47.93 |
+| clk duty cycle, normal mode (%) | 48.93 | 48.57 | 48.36 | 47.58 |
+| clk duty cycle, test mode (%) | 48.84 | 49.72 | 47.97 | 47.70 |
 | supply current at rest, before the crystal rings (uA) | 56.7 | | | |
 | supply current at rest, dc operating point of the model bench (uA) | 56.7 | 53.4 | 58.9 | 56.8 |
-| supply current oscillating, clock bench (uA) | 57.5 | 54.2 | 60.6 | 57.7 |
-| supply current oscillating in test mode, clock bench (uA) | 42.3 | 39.6 | 45.2 | 42.5 |
+| supply current oscillating, clock bench (uA) | 57.5 | 54.3 | 60.6 | 57.7 |
+| supply current oscillating in test mode, clock bench (uA) | 42.2 | 39.6 | 45.1 | 42.4 |
 
 The supply bench runs at tt only, as the specification bounds the current there (57.5 uA
 oscillating); the clock bench averages the current over its counted window, ibias
