@@ -192,29 +192,28 @@ review, and each failure met on the way is in the design notes, both under doc/.
 
 ngspice's own analysis time of each bench, summed over its corners and mismatch samples
 (for the model bench, over its three ngspice runs a corner), as `.ci/run` prints it, from
-the fresh-clone CI run of commit ca250e0 (2026-12-24, 8 cores). That run took 36 minutes
-of wall time, against an aim of 30, of which the picxo configuration's faults check took
-394 s; the two drawn blocks' configurations took under a minute each with DRC, LVS and
-extraction.
+the fresh-clone CI run of commit 4d606fa (2026-12-24, 8 cores), whose circuits are those
+of this tree. That run took 37 minutes of wall time, against an aim of 30, of which the
+picxo configuration's faults check took 453 s; the two drawn blocks' configurations took
+under a minute and a half each with DRC, LVS and extraction.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| kick | 4 | 3124 |
-| startup | 4 | 2447 |
-| testedge | 4 | 1827 |
-| clock (with clock_test) | 8 | 1487 |
-| slicer_match | 80 | 1405 |
-| model | 4 | 724 |
-| testmode | 80 | 586 |
-| supply | 1 | 490 |
-| detector_match | 80 | 355 |
-| hold_start | 4 | 122 |
-| rneg, loop, loopnoise, slicer_rest, bias_loop_gain, colpitts_divider | 24 | 47 |
+| kick | 4 | 3173 |
+| startup | 4 | 2393 |
+| testedge | 4 | 1907 |
+| clock (with clock_test) | 8 | 1522 |
+| slicer_match | 80 | 1449 |
+| model | 4 | 818 |
+| testmode | 80 | 719 |
+| supply | 1 | 442 |
+| detector_match | 80 | 400 |
+| hold_start | 4 | 121 |
+| rneg, loop, loopnoise, slicer_rest, bias_loop_gain, colpitts_divider | 24 | 63 |
 | selftest, reset, flow | 3 | no ngspice run |
 
-That is about 210 CPU-minutes in all. The same benches took about half as long in the
-runs of the previous commits (kick 1885 s, startup 1375 s), with no circuit changed; we
-did not look into why, and the release run of the same tree took 37 minutes. The
-kick, startup and testedge transients, at 6 to 13 minutes a corner on one thread, set
-the wall time. The self-test bench takes about 80 s (Icarus 62 s, Verilator 15 s) and
-the flow about a minute.
+That is about 217 CPU-minutes in all. Earlier runs of the same benches took about half
+as long (kick 1885 s, startup 1375 s) with no circuit changed; we did not look into why.
+The kick, startup and testedge transients, at 6 to 13 minutes a corner on one thread,
+set the wall time. The self-test bench takes about 80 s (Icarus 62 to 71 s, Verilator
+15 to 18 s) and the flow about a minute.
