@@ -269,7 +269,8 @@ its schematic alone.
      - flow, flow_violations
 
 Figures from the release run of the sign-off configuration of the whole circuit (``signoff run
-signoff/picxo.toml --release``, 2026-12-24, the tree of this datasheet), whose
+signoff/picxo.toml --release``, 2026-12-24, commit e3ef1ea, whose cells, benches, model
+and logic are those of this datasheet's tree), whose
 spec/table.md and run logs hold every figure here. The clock bench averages the supply
 current over 12 to 28 us of its run, ibias included. The specification bounds the
 supply current at tt only; it is 60.6 uA at ff_hot. The row noise_cut is the only
@@ -325,7 +326,7 @@ Start-up
 
 From a 1 us supply ramp with ibias present, the bias loop closes its fast-settle switch,
 brings I0 near its final value and opens the switch again. The startup bench reads I0
-30 us after the ramp, and again at 110 to 120 us:
+averaged over 29 to 31 us and 79 to 81 us after the ramp, and over 110 to 120 us:
 
 .. list-table::
    :header-rows: 1
@@ -335,17 +336,17 @@ brings I0 near its final value and opens the switch again. The startup bench rea
      - ss_cold
      - ff_hot
      - ff_hot_low_supply
-   * - I0 30 us after the ramp (uA)
+   * - I0 at 30 us (uA)
      - 14.53
      - 9.74
      - 14.64
      - 14.46
-   * - I0 80 us after the ramp (uA)
+   * - I0 at 80 us (uA)
      - 14.38
      - 14.40
      - 14.61
      - 14.47
-   * - I0 110 to 120 us after the ramp (uA)
+   * - I0 over 110 to 120 us (uA)
      - 14.38
      - 14.15
      - 14.54

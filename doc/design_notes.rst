@@ -249,12 +249,12 @@ model's defaults follow the new tt parameters.
 mend reported two selftest_bench failures: the weak_core case passed in both simulators
 (count 256), and with it the window_15 fault was caught by a bench that already failed.
 The weak part had 5 uA of core current, so its small-signal Rneg in test mode (2 uA) was
-48 ohm, only 12 ohm short of Rm. Its envelope fell by a factor of about 30 over the 2^14
-tck wait and still held 3.8 mV at the window, above the slicer threshold, which had
+48 ohm, only 12 ohm short of Rm. Its envelope in the model fell from about 173 mV over the 2^14 tck
+wait and still held 3.8 mV at the window, above the slicer threshold, which had
 fallen from 4.77 to 3.62 mV with the lower loss at the slicer's input. A part that
 short of margin would ring through a production tester too. The weak part now has
-3.5 uA: 94 ohm in normal mode and 29 ohm in test mode (model), so its 102 mV falls to
-about 0.02 mV over the wait. The bench reads 0 failures with the weak part failing, and
+3.5 uA: 94 ohm in normal mode and 30 ohm in test mode, so its 102 mV falls to 0.024 mV
+over the wait (the model alone, run by hand in Icarus, outside CI). The bench reads 0 failures with the weak part failing, and
 10 with the window_15 fault applied (selftest bench, Icarus and Verilator).
 
 **The tck side released reset with no synchroniser.** The first RTL cleared the

@@ -6,7 +6,8 @@ first plan (cases R1 to R10) and once more for the plan as fixed (cases S1 to S6
 first cut was then reviewed as built (cases V1 to V8). Each table keeps each failing
 case, its severity, the fix or the reason for none, and the test or run that covers it,
 with the result of that run. The first two tables quote the runs made when each case was
-closed, on the first cut's schematic with estimated wire loads. The third quotes the
+closed, on the first cut's schematic with estimated wire loads, except S3, which quotes
+the model_start runs of ``make curves`` on the parameters of this tree's extracted core. The third quotes the
 release run of 2026-12-24 (``signoff run signoff/picxo.toml --release``), in which
 picxo_colpitts and picxo_bias_loop are simulated from their extracted layouts and the
 other blocks from their schematics. A run named ``make review-*`` is a make target outside CI, and a row

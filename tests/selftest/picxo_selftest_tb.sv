@@ -16,7 +16,7 @@ module picxo_selftest_tb;
   localparam int DOUBLE = 4;
 
   // A weak core sustains at its own I0 but not at 0.4 of it: at 3.5 uA the model's
-  // small-signal Rneg is 94 ohm, at 1.4 uA 29 ohm against Rm 60 ohm, so its 102 mV
+  // small-signal Rneg is 94 ohm, at 1.4 uA 30 ohm against Rm 60 ohm, so its 102 mV
   // falls to about 0.02 mV over the 2^14 tck wait, far below the slicer's threshold.
   // The part at twice the frequency gets four times the current, because gm_crit
   // grows with the square of frequency and the counter must see it ring.

@@ -49,8 +49,9 @@ the datasheet gives them with the test's sequence.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its
 minimum, typical and maximum, the currents in each state, the model's start-up with the
 production crystal, the self-test and the curves. The table below is the release run of
-2026-12-24 (`signoff run signoff/picxo.toml --release` on the tree of this README, from
-its `spec/table.md`). picxo_colpitts and picxo_bias_loop are drawn, so every row of
+2026-12-24 (`signoff run signoff/picxo.toml --release` on commit e3ef1ea, whose cells, benches,
+model and logic are those of this README's tree, from its values.csv and
+`spec/table.md`). picxo_colpitts and picxo_bias_loop are drawn, so every row of
 `signoff/picxo.toml` simulates them from their extracted layouts; the mirror, detector
 and slicer are simulated from their schematics with estimated wire loads. "Extracted
 core" below means exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C,
@@ -126,15 +127,15 @@ window before the kick.
 
 The supply bench runs at tt only, as the specification bounds the current there (57.5 uA
 oscillating); the clock bench averages the current over its counted window, ibias
-included. The slicer's own rest bench gives the slicer alone 10.6 uA at rest at tt (9.5 to 11.3 uA
-over the corners), and its duty bench 46.8 to 50.0% at 80, 200 and 600 mV of gate
-amplitude at every corner (slicer_rest and slicer benches of `benches/blocks.toml`,
-schematic, run on this tree).
+included. The slicer_rest bench of the same release run gives the slicer alone 10.6 uA
+at rest at tt (9.5 to 11.3 uA over the corners, schematic), and the slicer bench of
+`benches/blocks.toml` gives its duty cycle as 46.8 to 50.0% at 80, 200 and 600 mV of
+gate amplitude at every corner (schematic, run on the slicer cell of this tree).
 
 The detector's own bench at tt gives 21, 69, 193 and 326 mV for gate amplitudes of 100,
 200, 400 and 600 mV at a gate dc level of 1.0 V, and the same 193 mV for 400 mV with the
 dc level at 0.6 V or at 1.45 V (detector bench of `benches/blocks.toml`, schematic, run
-on this tree).
+on the detector cell of this tree).
 
 ### Layout
 
@@ -212,8 +213,9 @@ under a minute and a half each with DRC, LVS and extraction.
 | rneg, loop, loopnoise, slicer_rest, bias_loop_gain, colpitts_divider | 24 | 63 |
 | selftest, reset, flow | 3 | no ngspice run |
 
-That is about 217 CPU-minutes in all. Earlier runs of the same benches took about half
-as long (kick 1885 s, startup 1375 s) with no circuit changed; we did not look into why.
+That is about 217 CPU-minutes in all. CI runs before commit ca250e0 took about half as
+long on these benches (kick 1885 s, startup 1375 s); the first slow run came with no
+change to their circuits, and we did not look into why.
 The kick, startup and testedge transients, at 6 to 13 minutes a corner on one thread,
-set the wall time. The self-test bench takes about 80 s (Icarus 62 to 71 s, Verilator
-15 to 18 s) and the flow about a minute.
+set the wall time. The self-test bench takes 80 to 90 s (Icarus 62 to 71 s, Verilator
+15 to 18 s with its build) and the flow about a minute.
