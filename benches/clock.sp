@@ -12,11 +12,11 @@ xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 
 .save v(clk) i(vdd)
 .control
-tran 2n 28u 0 2n
+tran 2n 18u 0 2n
 wrdata clk.txt v(clk)
 
-* supply current over the counted window, ibias included
-meas tran i_mean avg i(vdd) from=12u to=28u
+* supply current once the loop has taken up the oscillation, ibias included
+meas tran i_mean avg i(vdd) from=10u to=18u
 let idd_ua = -1e6 * i_mean
 echo "idd_ua = $&idd_ua"
 rusage time

@@ -23,11 +23,14 @@ xd vdd start_fixture
 .ic v(xc.xcore.xloop.hold)={vdd} v(xc.xcore.xloop.vreff)=0
 .ic v(xd.xcore.xloop.hold)={vdd} v(xd.xcore.xloop.vreff)={vdd}
 
+* the residual is read to 0.1 mV on a 0.3 to 0.7 V node
+.options reltol=1e-4
+
 .save v(vdd) v(xa.xcore.vref) v(xb.xcore.vref) v(xc.xcore.vref) v(xd.xcore.vref)
 + v(xa.xcore.xloop.vreff) v(xb.xcore.xloop.vreff) v(xc.xcore.xloop.vreff) v(xd.xcore.xloop.vreff)
 + v(xa.xcore.xloop.settle) v(xb.xcore.xloop.settle) v(xc.xcore.xloop.settle) v(xd.xcore.xloop.settle)
 .control
-tran 20n 160u 0 100n uic
+tran 20n 160u 0 500n uic
 let res_a = v(xa.xcore.xloop.vreff) - v(xa.xcore.vref)
 meas tran mres_a avg res_a from=150u to=160u
 meas tran msw_a max v(xa.xcore.xloop.settle) from=150u to=160u

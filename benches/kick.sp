@@ -1,4 +1,4 @@
-* kick: steady gate amplitude after a kick, crystal at Q 1,000
+* kick: steady gate amplitude after a kick, crystal at Q 1,000 released with 130 uA in its motional arm
 .param vdd=1.8
 .param ibias=1u
 .include cells/picxo_core.spice
@@ -9,25 +9,24 @@ xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 vdd vdd 0 {vdd}
 ihost vdd ibias {ibias}
 vtest tsrc 0 0
-xxtal xg 0 xtal_q1k
-* 1 pC into the gate, from a source of 1 Gohm
-ikick 0 xg pwl 0 0 1u 0 1.01u 20u 1.06u 20u 1.07u 0
-rkick xg 0 1g
+* the kick: lm carries 130 uA through the operating point, about 0.6 V at the gate when
+* released, so the run waits only for the bias loop to take up the oscillation
+xxtal xg 0 xtal_q1k i_start=130u
 
 .save v(xg) v(amp) v(amp_ref) v(vdd) v(xtop.xcore.xosc.drain)
 .control
-tran 2n 120u 0 2n
-meas tran xg_max max v(xg) from=110u to=120u
-meas tran xg_min min v(xg) from=110u to=120u
-meas tran xg_mean avg v(xg) from=110u to=120u
-meas tran pp_early pp v(xg) from=100u to=110u
-meas tran amp_mean avg v(amp) from=110u to=120u
-meas tran ref_mean avg v(amp_ref) from=110u to=120u
-meas tran amp_min min v(amp) from=20u to=120u
-meas tran ref_min min v(amp_ref) from=20u to=120u
-meas tran xg_low min v(xg) from=2u to=120u
+tran 2n 70u 0 2n
+meas tran xg_max max v(xg) from=60u to=70u
+meas tran xg_min min v(xg) from=60u to=70u
+meas tran xg_mean avg v(xg) from=60u to=70u
+meas tran pp_early pp v(xg) from=50u to=60u
+meas tran amp_mean avg v(amp) from=60u to=70u
+meas tran ref_mean avg v(amp_ref) from=60u to=70u
+meas tran amp_min min v(amp) from=20u to=70u
+meas tran ref_min min v(amp_ref) from=20u to=70u
+meas tran xg_low min v(xg) from=2u to=70u
 let vgd = v(xtop.xcore.xosc.drain) - v(xg)
-meas tran vgd_peak max vgd from=2u to=120u
+meas tran vgd_peak max vgd from=2u to=70u
 let vg_peak_mv = 1000 * (xg_max - xg_min) / 2
 let vg_drift_pct = 100 * ((xg_max - xg_min) / pp_early - 1)
 let xg_min_mv = 1000 * xg_min

@@ -16,10 +16,17 @@ import clock_edges  # noqa: E402
 
 AC_HZ = 16.0e6
 RM_OHM = 60.0
-RAMP_START_S = 8.0e-6
-FIT_START_S = 8.0e-6
+BOLTZMANN_J_K = 1.380649e-23
+KELVIN_OFFSET = 273.15
+FLICKER_FIT_BELOW_HZ = 100e3
+RAMP_START_S = 1.0e-6
+
+KICK_FIT_START_S = 8.0e-6
+KICK_FINAL_S = 4.0e-6
 
 READING = re.compile(r"^([A-Za-z_]\w*) = (\S+?)(?:,(\S+))?$")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
+ANALYSIS_SECONDS = []
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -105,6 +112,53 @@ def slicer_threshold(clock, gate, level, frequency, ramp_start):
     return (max(window) - min(window)) / 2.0
 
 
+def noise_factor(xg_noise, temperature_k):
+    # the core's open-circuit noise at xg sits in series with the motional arm, beside
+    # Rm's own 4kT Rm
+    return 1.0 + xg_noise ** 2 / (4.0 * BOLTZMANN_J_K * temperature_k * RM_OHM)
+
+
+def flicker_corner(frequencies, densities):
+    # S(f) = W + K / f fitted in relative error from the sweep's start to the spectrum's
+    # lowest point before the loop's peaking; fc = K / W. The sweep starts at 10 Hz
+    # because below it the spectrum falls faster than 1/f at ff_hot.
+    powers = [density * density for density in densities]
+    band = [index for index, frequency in enumerate(frequencies) if frequency <= FLICKER_FIT_BELOW_HZ]
+    if len(band) < 10:
+        raise ValueError("too few points in the core current noise sweep")
+    lowest = min(band, key=lambda index: powers[index])
+    points = [(frequencies[index], powers[index]) for index in band if index <= lowest]
+    if len(points) < 10:
+        raise ValueError("the core current noise has no 1/f part below its plateau")
+
+    # normal equations of (W + K / f) / S = 1
+    a11 = sum(1.0 / (power * power) for _, power in points)
+    a12 = sum(1.0 / (frequency * power * power) for frequency, power in points)
+    a22 = sum(1.0 / (frequency * frequency * power * power) for frequency, power in points)
+    b1 = sum(1.0 / power for _, power in points)
+    b2 = sum(1.0 / (frequency * power) for frequency, power in points)
+    determinant = a11 * a22 - a12 * a12
+    white = (b1 * a22 - b2 * a12) / determinant
+    flicker = (a11 * b2 - a12 * b1) / determinant
+    if white <= 0 or flicker <= 0:
+        raise ValueError(f"the core current noise fits no 1/f and white parts (W {white:.3g}, K {flicker:.3g})")
+    worst = max(abs((white + flicker / frequency) / power - 1.0) for frequency, power in points)
+    if worst > 0.1:
+        raise ValueError(f"the core current noise departs {100 * worst:.0f}% from W + K/f")
+    return flicker / white, math.sqrt(white)
+
+
+def density_at(frequencies, densities, frequency):
+    # log-log interpolation in a swept spectrum
+    for index in range(1, len(frequencies)):
+        low, high = frequencies[index - 1], frequencies[index]
+        if low <= frequency <= high:
+            share = math.log(frequency / low) / math.log(high / low)
+            return math.exp(math.log(densities[index - 1])
+                            + share * math.log(densities[index] / densities[index - 1]))
+    raise ValueError(f"{frequency:g} Hz is outside the noise sweep")
+
+
 def cycle_peaks(times, values, start):
     # Peak amplitude of each whole cycle after start, cycles split at rising crossings of
     # the middle level. Each extreme is refined by a parabola through its sample and the
@@ -166,6 +220,28 @@ def settled_amplitude(peaks):
     return settled, tau, math.sqrt(residual / count)
 
 
+def mean_over(times, values, start):
+    # time average by trapezoids from start to the end
+    area = span = 0.0
+    for index in range(1, len(times)):
+        if times[index - 1] < start:
+            continue
+        step = times[index] - times[index - 1]
+        area += 0.5 * (values[index] + values[index - 1]) * step
+        span += step
+    if span <= 0:
+        raise ValueError(f"no samples after {start * 1e6:.1f} us")
+    return area / span
+
+
+def running_frequency(times, values, start):
+    edges = clock_edges.rising_edges(times, values, mean_over(times, values, start))
+    edges = [edge for edge in edges if edge >= start]
+    if len(edges) < 16:
+        raise ValueError("too few gate cycles to read the frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def error_pct(model, reference):
     if reference <= 0:
         raise ValueError("transistor amplitude is not positive")
@@ -193,17 +269,25 @@ def ngspice(deck, folder, header, netlist):
     errors = [line for line in output.splitlines() if line.startswith("Error")]
     if errors:
         raise RuntimeError(f"{name}: {errors[0]}")
+    seconds = [float(match.group(1)) for match in map(ANALYSIS_TIME.match, output.splitlines()) if match]
+    if not seconds:
+        raise RuntimeError(f"{name}: ngspice reported no analysis time")
+    ANALYSIS_SECONDS.append(seconds[-1])
     return read_readings(output)
 
 
-def model_parameters(core, elements, threshold):
+def test_ratio(core):
+    return core["i0_test"] / core["i0"]
+
+
+def model_parameters(core, elements, threshold, noise):
     i0, i0_test, idd, idd_test = core["i0"], core["i0_test"], core["idd"], core["idd_test"]
     gm_test = -core["y_sg_test"].real
     per_core = (idd - idd_test) / (i0 - i0_test)
     return {
         "RM_OHM": RM_OHM,
         "I0_A": i0,
-        "TEST_RATIO": i0_test / i0,
+        "TEST_RATIO": test_ratio(core),
         "N_UT_V": i0 / elements["gm"],
         "N_UT_TEST_V": i0_test / gm_test,
         "CG_F": elements["cg"],
@@ -221,7 +305,9 @@ def model_parameters(core, elements, threshold):
         "DET_N_UT_V": core["det_id"] / core["det_gm"],
         "IDD_BASE_A": idd - per_core * i0,
         "IDD_PER_CORE": per_core,
-        "NOISE_1K_A": core["noise_1k"],
+        "TEMPERATURE_K": noise["temperature_k"],
+        "NOISE_FACTOR": noise["noise_factor"],
+        "FLICKER_CORNER_HZ": noise["flicker_corner_hz"],
     }
 
 
@@ -247,7 +333,9 @@ PRINTED = [
     ("DET_N_UT_V", "det_n_ut_mv", 1e3),
     ("IDD_BASE_A", "idd_base_ua", 1e6),
     ("IDD_PER_CORE", "idd_per_core", 1.0),
-    ("NOISE_1K_A", "noise_1k_pa", 1e12),
+    ("TEMPERATURE_K", "temperature_k", 1.0),
+    ("NOISE_FACTOR", "noise_factor", 1.0),
+    ("FLICKER_CORNER_HZ", "flicker_corner_hz", 1.0),
 ]
 
 
@@ -263,14 +351,27 @@ def run_model(source, top, parameters, folder, options=()):
     return read_readings(output)
 
 
+def temperature_k():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + KELVIN_OFFSET
+    except (KeyError, ValueError):
+        raise ValueError("SIGNOFF_TEMP is not set to a number") from None
+
+
 def block_parameters(folder, header, netlist):
     # operating points, admittances and noise of the core, then the slicer's threshold
     core = ngspice("benches/model_core.sp", folder, header, netlist)
     names = ["i0", "i0_test", "idd", "idd_test", "det_id", "det_gm", "det_coupling",
-             "noise_1k", "y_sg_test", "xg_dc"]
+             "xg_noise_16m", "y_sg_test", "xg_dc"]
     admittance_names = [f"y_{row}{column}" for row in "gsd" for column in "gsd"]
     need(core, names + admittance_names, "model_core")
     elements = core_elements(core, 2.0 * math.pi * AC_HZ)
+
+    frequencies, densities = clock_edges.read_wave(os.path.join(folder, "core_noise.txt"))
+    corner_hz, white = flicker_corner(frequencies, densities)
+    kelvin = temperature_k()
+    noise = {"temperature_k": kelvin, "flicker_corner_hz": corner_hz,
+             "noise_factor": noise_factor(core["xg_noise_16m"], kelvin)}
 
     ngspice("benches/model_slicer.sp", folder, header, netlist)
     level = float(os.environ.get("SIGNOFF_VDD", "0")) / 2.0
@@ -280,33 +381,49 @@ def block_parameters(folder, header, netlist):
     gate = clock_edges.read_wave(os.path.join(folder, "slicer_xg.txt"))
     threshold = slicer_threshold(clock, gate, level, AC_HZ, RAMP_START_S)
 
-    parameters = model_parameters(core, elements, threshold)
+    parameters = model_parameters(core, elements, threshold, noise)
     for name, printed, scale in PRINTED:
         print(f"{printed} = {parameters[name] * scale:.6g}")
     print(f"r_divider = {(elements['c1'] + elements['c2']) / elements['c2']:.6g}")
     print(f"xg_dc_v = {core['xg_dc']:.6g}")
+    print(f"xg_noise_16m_nv = {1e9 * core['xg_noise_16m']:.6g}")
+    print(f"noise_factor_db = {10.0 * math.log10(noise['noise_factor']):.4g}")
+    print(f"noise_white_pa = {1e12 * white:.6g}")
+    print(f"noise_1k_pa = {1e12 * density_at(frequencies, densities, 1e3):.6g}")
     return parameters
 
 
 def compare(parameters, folder, header, netlist):
     # whole circuit with the Q 1,000 crystal started near its amplitude, then the model
     # at the kick's own frequency
-    kick = ngspice("benches/model_kick.sp", folder, header, netlist)
-    last_mv, drift_pct, kick_hz = need(kick, ["vg_peak_mv", "vg_drift_pct", "kick_hz"], "model_kick")
-    peaks = cycle_peaks(*clock_edges.read_wave(os.path.join(folder, "kick_xg.txt")), FIT_START_S)
+    ngspice("benches/model_kick.sp", folder, header, netlist)
+    gate = clock_edges.read_wave(os.path.join(folder, "kick_xg.txt"))
+    core = clock_edges.read_wave(os.path.join(folder, "kick_core.txt"))
+    peaks = cycle_peaks(*gate, KICK_FIT_START_S)
     settled, tau, scatter = settled_amplitude(peaks)
     transistor_mv = 1e3 * settled
+    end = gate[0][-1]
+    last = [value for time, value in peaks if time >= end - KICK_FINAL_S]
+    before = [value for time, value in peaks if end - 2 * KICK_FINAL_S <= time < end - KICK_FINAL_S]
+    if not last or not before:
+        raise ValueError("the kick's last two windows hold no whole gate cycles")
+    last_mv = 1e3 * sum(last) / len(last)
+    drift_pct = 100.0 * (sum(last) / len(last) / (sum(before) / len(before)) - 1.0)
+    kick_hz = running_frequency(*gate, KICK_FIT_START_S)
 
     model = run_model("benches/model_tb.sv", "model_tb", parameters, folder,
                       [f"-Pmodel_tb.KICK_HZ={kick_hz:.8g}"])
     model_mv, model_drift, part_drift = need(
-        model, ["model_amp_mv", "model_drift_pct", "part_drift_pct", "leeson_1k_dbc"], "the model")[:3]
+        model, ["model_amp_mv", "model_drift_pct", "part_drift_pct", "leeson_1k_dbc",
+                "thermal_floor_dbc"], "the model")[:3]
     if abs(model_drift) > 0.01 or abs(part_drift) > 0.01:
         raise ValueError("the model's envelope is not steady at the end of its run")
+    if model["leeson_1k_dbc"] < model["thermal_floor_dbc"]:
+        raise ValueError("the Leeson estimate sits below the thermal floor")
 
-    for name in ("kick_hz", "i0_osc_ua", "det_read_mv", "xg_mean_v"):
-        if name in kick:
-            print(f"{name} = {kick[name]:.6g}")
+    print(f"kick_hz = {kick_hz:.8g}")
+    print(f"i0_osc_ua = {1e6 * mean_over(*core, end - KICK_FINAL_S):.6g}")
+    print(f"xg_mean_v = {mean_over(*gate, end - KICK_FINAL_S):.6g}")
     print(f"transistor_last_mv = {last_mv:.6g}")
     print(f"transistor_drift_pct = {drift_pct:.4g}")
     print(f"transistor_tau_us = {tau * 1e6:.4g}")
@@ -325,9 +442,18 @@ def start(parameters, folder):
         print(f"{name} = {value:.6g}")
 
 
+def ratio(folder, header, netlist):
+    # the test-mode ratio alone, from the same operating points
+    core = ngspice("benches/model_core.sp", folder, header, netlist)
+    need(core, ["i0", "i0_test"], "model_core")
+    print(f"i0_ua = {1e6 * core['i0']:.6g}")
+    print(f"i0_test_ua = {1e6 * core['i0_test']:.6g}")
+    print(f"test_ratio = {test_ratio(core):.6g}")
+
+
 def main(argv):
-    if argv not in ([], ["start"]):
-        raise ValueError("usage: model.py [start]")
+    if argv not in ([], ["start"], ["ratio"]):
+        raise ValueError("usage: model.py [start | ratio]")
     try:
         header, netlist, folder = (os.environ[name] for name in
                                    ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -336,11 +462,17 @@ def main(argv):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT.format(root=ROOT))
 
+    if argv == ["ratio"]:
+        ratio(folder, header, netlist)
+        print(f"ngspice_seconds = {sum(ANALYSIS_SECONDS):.4g}")
+        return 0
+
     parameters = block_parameters(folder, header, netlist)
     if argv == ["start"]:
         start(parameters, folder)
     else:
         compare(parameters, folder, header, netlist)
+    print(f"ngspice_seconds = {sum(ANALYSIS_SECONDS):.4g}")
     return 0
 
 

@@ -1,4 +1,4 @@
-* model_core: operating points, 16 MHz admittances at M1's gate, source and drain, and the closed-loop core current noise
+* model_core: operating points, 16 MHz admittances at M1's gate, source and drain, the closed-loop core current noise and the noise at xg
 .include benches/loopnoise_circuit.inc
 
 * ports at M1's three nodes; the couplings are open while the noise runs and
@@ -27,11 +27,24 @@ print xg_dc i0 idd det_id det_gm
 set supply = $&v(vdd)
 set i0 = $&i0
 
-* core current noise at 1 kHz with the loop closed
-noise v(nsense) ihost lin 3 900 1100 1
-setplot noise1
-let noise_1k = onoise_spectrum[1]
-print noise_1k
+* core current noise with the loop closed, for its flicker corner
+noise v(nsense) ihost dec 10 10 100k
+setplot previous
+if length(onoise_spectrum) <> 41
+  echo "model_core: core current noise sweep missing"
+  quit 1
+end
+wrdata core_noise.txt onoise_spectrum
+
+* open-circuit noise at xg at 16 MHz, which the core puts in series with the
+* crystal's motional arm
+noise v(xg) ihost lin 1 16e6 16e6
+if length(onoise_spectrum) <> 1
+  echo "model_core: 16 MHz noise at xg missing"
+  quit 1
+end
+let xg_noise_16m = onoise_spectrum
+print xg_noise_16m
 
 * admittance matrix, one column for each driven port; a port's current into
 * the circuit is minus its source's branch current

@@ -52,6 +52,7 @@ module model_tb #(
     $display("loss_ohm = %.3f", part.loss_ohm);
     $display("loaded_q = %.1f", part.loaded_q);
     $display("crystal_power_uw = %.5f", 1.0e6 * part.crystal_power_w);
+    $display("thermal_floor_dbc = %.3f", part.thermal_floor_dbc);
     $display("leeson_1k_dbc = %.3f", part.leeson_1k_dbc);
     $finish;
   end

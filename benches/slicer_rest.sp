@@ -17,24 +17,29 @@ xtwin gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 iref 0 gsink pwl(0 0 1u 1u)
 rref 0 gsink 100meg
 
-.save v(vdd) v(xg) v(xdut.s1) v(clk) i(vdd)
+.save v(vdd) v(xg) v(xdut.s1) v(xdut.s2) v(clk) i(vdd)
 .control
 tran 5n 20u 0 5n
 
-* late window, 16 to 20 us
+* rest state, 16 to 20 us
+* idd_rest_ua is the slicer's own current from vdd, its 1 uA bias leg included.
 let vsup = v(vdd)[length(v(vdd))-1]
 let vmid = vsup/2
-let s1_top = -1
-let s1_bottom = -1
 meas tran s1_top max v(xdut.s1) from=16u to=20u
 meas tran s1_bottom min v(xdut.s1) from=16u to=20u
 meas tran s1_level avg v(xdut.s1) from=16u to=20u
+meas tran s2_level avg v(xdut.s2) from=16u to=20u
+meas tran clk_level avg v(clk) from=16u to=20u
 meas tran irest avg i(vdd) from=16u to=20u
 let s1_ripple_mv = 1e3*(s1_top - s1_bottom)
 let s1_dc_v = s1_level
+let s2_rest_v = s2_level
+let clk_rest_v = clk_level
 let idd_rest_ua = -1e6*irest
-echo "s1_ripple_mv = $&s1_ripple_mv"
 echo "s1_dc_v = $&s1_dc_v"
+echo "s2_rest_v = $&s2_rest_v"
+echo "clk_rest_v = $&clk_rest_v"
+echo "s1_ripple_mv = $&s1_ripple_mv"
 echo "idd_rest_ua = $&idd_rest_ua"
 
 * clk edges in the window

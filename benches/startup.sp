@@ -16,15 +16,12 @@ xxtal xg 0 xtal_q1k
 
 .save v(xslc.s2) i(vxd)
 .control
-tran 2n 120u 0 2n uic
+tran 2n 70u 0 2n uic
 meas tran i0_30 avg i(vxd) from=29u to=31u
-meas tran i0_80 avg i(vxd) from=79u to=81u
-meas tran i0_end avg i(vxd) from=110u to=120u
+meas tran i0_end avg i(vxd) from=60u to=70u
 let i0_30us_ua = 1e6 * i0_30
-let i0_80us_ua = 1e6 * i0_80
 let i0_end_ua = 1e6 * i0_end
 echo "i0_30us_ua = $&i0_30us_ua"
-echo "i0_80us_ua = $&i0_80us_ua"
 echo "i0_end_ua = $&i0_end_ua"
 * periods are read at s2, the slicer node that drives clk: its slow edges are
 * resolved by the 2 ns step, while clk's sub-ns edges fall between time points

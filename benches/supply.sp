@@ -1,5 +1,4 @@
-* supply: mean vdd current plus ibias over whole clk cycles, oscillating, clk into 50 fF;
-* a second copy with no crystal gives the current at rest, before the crystal rings
+* supply: mean vdd current plus ibias over whole clk cycles, oscillating, clk into 50 fF
 .param vdd=1.8
 .include cells/picxo_core.spice
 .include cells/picxo_top.spice
@@ -10,20 +9,7 @@ ihost vdd ibias 1u
 vtest tsrc 0 0
 xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 
-.subckt rest_copy vdd
-xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
-ihost vdd ibias 1u
-rhost vdd ibias 100meg
-rtest test 0 1k
-cclk clk 0 50f
-camp amp 0 1p
-cref amp_ref 0 1p
-c0 xg 0 2p
-.ends
-vrest vrest 0 {vdd}
-xrest vrest rest_copy
-
-.save v(clk) v(vdd) i(vdd) i(vrest)
+.save v(clk) v(vdd) i(vdd)
 .control
 tran 2n 22u 0 2n
 let half = v(vdd)[0] / 2
@@ -35,11 +21,8 @@ set t_first = $&t_first
 set t_last = $&t_last
 meas tran i_mean avg i(vdd) from=$t_first to=$t_last
 let idd_ua = -1e6 * i_mean
-meas tran i_rest avg i(vrest) from=$t_first to=$t_last
-let idd_rest_ua = -1e6 * i_rest
 let window_us = 1e6 * (t_last - t_first)
 echo "idd_ua = $&idd_ua"
-echo "idd_rest_ua = $&idd_rest_ua"
 echo "window_us = $&window_us"
 rusage time
 .endc

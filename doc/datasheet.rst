@@ -272,7 +272,7 @@ Figures from the release run of the sign-off configuration of the whole circuit 
 signoff/picxo.toml --release``, 2026-12-24, commit e3ef1ea, whose cells, benches, model
 and logic are those of this datasheet's tree), whose
 spec/table.md and run logs hold every figure here. The clock bench averages the supply
-current over 12 to 28 us of its run, ibias included. The specification bounds the
+current over 12 to 20 us of its run, ibias included. The specification bounds the
 supply current at tt only; it is 60.6 uA at ff_hot. The row noise_cut is the only
 figure that misses its limit; it is on the pending list with four recorded attempts
 (see Unmet figures).
@@ -407,9 +407,11 @@ parameters from each corner's block runs (``make curves``, bench model_start), g
 Self-test
 ---------
 
-picxo_selftest is a small synthesised block on the tester's clock (tck, 1 MHz). It
-checks that the core still oscillates at 0.4 times its current, which is the margin that
-the negative resistance gives over a crystal of five times the nominal loss.
+picxo_selftest is a small synthesised block on the tester's clock (tck, 1 MHz). It drops
+the core to 0.4 times its current, waits for the crystal to settle there, and counts the
+clock over 16 tck periods. A core that cannot sustain in test mode does not stop at once,
+because the crystal keeps ringing on its stored energy, so the wait is long enough for
+such a core to fall silent before the count.
 
 .. list-table::
    :header-rows: 1
@@ -442,10 +444,11 @@ the negative resistance gives over a crystal of five times the nominal loss.
 A run goes as follows:
 
 1. A rising start raises test_mode and clears done, pass and the count.
-2. The block waits 2^14 tck periods (16.4 ms). The production crystal needs up to
+2. The block waits 2^16 tck periods (65.5 ms). The production crystal needs up to
    11.4 ms to settle at its test-mode amplitude after a start from rest (model, table
-   above), and a core with too little margin would still count on the crystal's stored
-   energy after a shorter wait.
+   above). A core whose test-mode negative resistance is below the crystal's Rm keeps
+   clocking while its envelope decays with the time constant 2 Lm / (Rm - Rneg), which
+   is 12 ms at 55 ohm.
 3. A window of exactly 16 tck periods opens. It crosses into clk_xo through a two-stage
    synchroniser, and clk_xo's rising edges are counted into a 9-bit counter that
    saturates at 511, so a clock at twice the frequency can never wrap into the pass band.
@@ -455,25 +458,89 @@ A run goes as follows:
    with pass low).
 5. test_mode falls, done rises, and pass shows whether the count was 254 to 258.
 
-A run takes about 16.4 ms. Through the stock OpenROAD flow on sky130hd the block has
-263 cells, 75 of them taps, in a die of 86 by 86 um (flow bench).
+A run takes about 65.6 ms. Through the stock OpenROAD flow on sky130hd the block has
+258 cells, 75 of them taps, in a die of 87.5 by 87.5 um (flow bench).
+
+The test screens the core's negative resistance in test mode against the crystal's
+motional resistance. With the production crystal (Rm 60 ohm, Lm 29.8 mH), a part that
+enters the test ringing at its normal-mode amplitude passes when its small-signal
+test-mode Rneg is at least the figure below (screen run of the selftest bench, 37 model
+parts on one picxo_selftest, model at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer threshold
+     - Test-mode Rneg that passes (ohm)
+     - Same part in normal mode (ohm)
+   * - 10 mV
+     - 59.9
+     - 163
+   * - 11.58 mV (the model's slicer at tt)
+     - 60.2
+     - 163
+   * - 30 mV
+     - 63.6
+     - 171
+
+A higher slicer threshold moves the screen up, so the lowest threshold is the loosest
+case; the slicer's threshold is 7.6 to 22.9 mV over the corners. A part that passes has
+at least about 163 ohm of negative resistance in normal mode, 2.7 times Rm. That is about half of the 300 ohm that the specification asks at
+every corner, so the self-test finds a core that has lost most of its margin, not one
+that only misses the rneg row. In the model the normal-mode Rneg is 2.7 times the
+test-mode one near the screen and 2.3 times at the nominal current (389 against 169
+ohm), because Rneg does not scale in proportion to the core's transconductance. On the
+transistors, the rneg bench with test high gives at least 90 ohm at every corner (own
+row rneg_test). The selftest bench's weak parts all fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Test-mode Rneg (ohm)
+     - Normal-mode Rneg (ohm)
+     - At the test edge (mV)
+     - At the window (mV)
+     - Result
+   * - weak_core_30
+     - 30.5
+     - 94.3
+     - 101.9
+     - below 0.001
+     - fails
+   * - weak_core_48
+     - 48.0
+     - 135.2
+     - 165.5
+     - 0.00012
+     - fails
+   * - weak_core_55
+     - 55.0
+     - 151.3
+     - 189.1
+     - 0.16
+     - fails
 
 Phase noise
 -----------
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate. The model
-bench takes the core's current noise at 1 kHz from a .noise run with the loop closed,
-and the model applies Leeson's expression with the crystal's drive power and loaded Q
-at each corner's steady amplitude:
+applies Leeson's expression at each corner's steady amplitude with the production
+crystal:
 
 .. math::
 
-   \mathcal{L}(f_m) = 10 \log_{10}\left[\frac{i_n^2 R_m / k^2}{2 P_s}
-   \left(1 + \left(\frac{f_0}{2 Q_L f_m}\right)^2\right)\right]
+   \mathcal{L}(f_m) = 10 \log_{10}\left[\frac{F k T}{2 P_s}
+   \left(1 + \left(\frac{f_0}{2 Q_L f_m}\right)^2\right)
+   \left(1 + \frac{f_c}{f_m}\right)\right]
 
-Here i_n is the core current noise density, k the ratio of the core's fundamental
-current to the crystal's current, P_s the power in the motional resistance and Q_L the
-crystal's Q loaded by the core's own losses.
+Here P_s is the power in the motional resistance and Q_L the crystal's Q loaded by the
+core's own losses. F is the core's noise factor: the open-circuit noise at xg at 16 MHz,
+which sits in series with the motional arm, added to Rm's own 4kT Rm, over 4kT Rm. f_c is
+the flicker corner of the core current with the bias loop closed, where a fit of a white
+and a 1/f part between 10 Hz and the spectrum's lowest point meets. Both come from .noise
+runs in the model bench. The thermal floor is the same expression with F = 1 and no
+flicker term.
 
 .. list-table::
    :header-rows: 1
@@ -483,11 +550,16 @@ crystal's Q loaded by the core's own losses.
      - ss_cold
      - ff_hot
      - ff_hot_low_supply
-   * - core current noise at 1 kHz, loop closed (pA/rtHz)
-     - 1.13
-     - 0.85
-     - 1.47
-     - 1.48
+   * - noise factor F (dB)
+     - 4.76
+     - 5.38
+     - 4.22
+     - 4.20
+   * - flicker corner f_c (Hz)
+     - 157
+     - 159
+     - 153
+     - 149
    * - power in the crystal (uW)
      - 0.89
      - 1.02
@@ -498,11 +570,16 @@ crystal's Q loaded by the core's own losses.
      - 39,700
      - 38,800
      - 38,600
+   * - thermal floor at 1 kHz (dBc/Hz)
+     - -146.1
+     - -147.8
+     - -144.6
+     - -144.4
    * - phase noise at 1 kHz, estimate (dBc/Hz)
-     - -147.5
-     - -149.9
-     - -145.2
-     - -145.0
+     - -140.8
+     - -141.8
+     - -139.7
+     - -139.6
 
 Integration
 -----------
@@ -519,9 +596,11 @@ ground. Every current in the macro scales with it. ibias may arrive after the su
 the clock is then steady within 40 to 59 us of ibias (``make review-startup``).
 
 **test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
-CMOS input to the mirror's switches and must not float. After a test edge while the crystal
-rings, the filtered reference is within 1 mV of its new value 32 us later (own row
-test_edge_residual), and M1's gate-drain voltage stays below 1.95 V (own row
+CMOS input to the mirror's switches and must not float. After a test edge the
+fast-settle switch stays closed 80 to 95 us past the window comparator's balance, and
+150 us after the edge the filtered reference is within 1 mV of its new value with the
+switch open (own rows test_edge_residual and filter_residual_match). While the crystal
+rings, M1's gate-drain voltage stays below 1.95 V through the edge (own row
 test_edge_vgd).
 
 **clk.** clk drives at most 50 fF. It rests low while the crystal is still, and its duty

@@ -171,6 +171,40 @@ mirrors are 1/1 now with a 2 uA tail, and a minimum inverter buffers s2, so the 
 sample reads 50.9% and the 20 samples 45.2 to 51.1% (sigma 1.45%). The tail at 1 uA left
 one sample at 42.4%, so it stays at 2 uA, which costs about 3 uA at every corner.
 
+**The slicer's rest state rested on one sigma.** The comparator's pair was 25% wider on
+the square side, which was meant to park s2 and clk low with no input. Measured by
+ramping a current into mean2 until s2 switched (a scratch deck outside the project,
+schematic, tt, 20 samples), that offset was 12.5 mV on average with a sigma of 8.9 mV,
+and samples ran from -4.8 to 30.3 mV. About 7 mV of the sigma came from the pair and
+5 mV from the loads and mirrors. In slicer_rest at tt (20 samples, schematic) the sample
+at 1.1 mV chattered at about 12 MHz (98 clk edges in 4 us, 20.0 uA), and the sample at
+-0.6 mV drew 18.3 uA.
+
+The pair is now built from one unit (LVT, w = 2 um, l = 0.5 um): twelve on the mean2
+side and four on the square side, so s2 goes high only when square is n UT ln 3 (about
+40 mV) above its own mean. The offset is PTAT and is least at ss_cold, at 38.5 mV on
+average with a sigma of 4.6 mV (31.5 to 48.2 mV, same deck). It took four attempts,
+each judged by that deck's offset and by the duty at 200 mV of a nominal run:
+
+* 2 to 1 with the wide side on square: 22.1 mV with a sigma of 7.5 mV at ss_cold, only
+  2.9 sigma.
+* The same with the loads and mirrors at w = 2 um, l = 2 um: sigma 4.7 mV at tt, but the
+  slower sense and flip nodes put the duty at 55.9% at ss_cold.
+* 3 to 1 with the wide side on square: enough offset, but its 12 um2 of gate on square
+  slowed the stage, and the duty fell to 46.8% at ff_hot_low_supply. A wider buffer NMOS
+  brought that only to 47.4%.
+* 3 to 1 with the wide side on the mean2 plate (the inputs swapped, so that the polarity
+  still parks clk low): duty 49.1 to 51.2% over the four corners.
+
+With that pair, slicer_rest gives no clk edge, clk at rest below 1 uV, s1 steady within
+0.1 uV and 7.8 to 13.3 uA over 20 samples at each of the four corners. The duty at
+200 mV is 46.7 to 52.3% (slicer_match, 20 samples a corner, against 45.6 to 52.4%
+before). The load at xg is unchanged (14.2 to 14.4 fF at tt). The cost is the smallest
+gate amplitude that gives a steady clock, which rose from 4.0 mV to 7.6 to 22.9 mV
+(ss_cold to ff_hot_low_supply, nominal ramp run), and the duty at 80 mV, now 43.5% at
+ff_hot_low_supply (slicer bench). These figures come from runs while designing; the
+sign-off figures are in the datasheet.
+
 Drawing the core
 ----------------
 
@@ -265,6 +299,55 @@ away from tck. rst_n now goes through a two-flop release synchroniser on tck, as
 count side already did on clk_xo, and the constraint is gone (reset and selftest benches,
 flow bench: 17.08 ns of setup slack and 0.089 ns of hold slack).
 
+**The self-test passed cores that could not sustain in test mode.** When test rises on
+a ringing crystal, a core whose test-mode Rneg is below Rm does not stop at once. Its
+envelope decays with 2 Lm / (Rm - Rneg), 12 ms at 55 ohm and 5 ms at 48 ohm with the
+production crystal. With the 2^14 tck wait the model still clocked every part above
+49.9 ohm of test-mode Rneg at the window, and moving the weak part from 48 to 30 ohm
+had made the bench pass without closing that gap. The wait is now 2^16 tck (65.5 ms).
+The selftest bench has three weak parts, each entering the test at its settled
+normal-mode amplitude, with 30.5, 48.0 and 55.0 ohm of small-signal test-mode Rneg (I0
+of 3.5, 4.837 and 5.374 uA). All three fail, and the 55 ohm part has 0.16 mV left when
+the window opens, against the slicer's 3.62 mV (11.58 mV since the slicer's rest repair). With the old wait the same bench lists
+weak_core_55 as a miss (count 256, 10.4 mV at the window). A screen run over 37 model
+parts, now part of the selftest bench, puts the boundary at 58.4 ohm in test mode, or
+159 ohm in normal mode, at the 3.62 mV threshold, and at 60.2 and 163 ohm at 11.58 mV
+(own row selftest_screen, at least 55 ohm). A 2^17 tck wait would move it only to 59.5 ohm for twice the
+test time, so we kept 2^16. The old-wait and 2^17 figures come from the same
+testbenches with the timer changed, run by hand outside CI; the rest are from the
+selftest bench in Icarus and Verilator, model at tt. The flow bench closes with 16.86 ns
+of setup slack, 0.079 ns of hold slack and no route violations (258 cells, 87.5 by
+87.5 um).
+
+**The Leeson estimate sat below the thermal floor.** The first estimate took the
+closed-loop core current noise at 1 kHz as if it sat beside the carrier and left out
+the white noise at 16 MHz, so its noise factor was below one. At ff_hot_low_supply it
+gave -145.0 dBc/Hz with 0.714 uW in the crystal, while kT / (2 Ps) alone is -144.6
+dBc/Hz. The model now applies Leeson's expression with a noise factor F and a flicker
+corner fc, both taken from .noise by the model bench. F counts the open-circuit noise at
+xg at 16 MHz, which sits in series with the motional arm, against Rm's own 4kT Rm. At tt
+that noise is 1.41 nV/rtHz against 1.00 nV/rtHz for Rm, so F is 4.8 dB. M1's channel
+noise is 81% of it and the Rg segments nearest the gate most of the rest. We take M1 at
+its operating point because the cycle mean of an exponential device's transconductance
+equals its small-signal value at the held current. fc is where the 1/f part of the
+closed-loop core current noise meets its white part, from a fit of W + K/f between
+10 Hz and the spectrum's lowest point near 2.5 kHz; below 10 Hz the spectrum falls
+faster than 1/f at ff_hot. fc comes out at 149 to 159 Hz, and the estimate sits 4.8 to
+6.0 dB above the floor (model bench, four corners, while designing).
+
+**The model bench took 200 s of simulation a corner.** It cost about 196 CPU-seconds of
+ngspice at tt with reltol = 1e-4, 161 s of it the kick. Now it costs 84 to 91 s a
+corner: the kick runs 20 us instead of 24 us with its envelope fit from 8 us, and at the
+default tolerance it reads 0.16% more amplitude than at 1e-4 (12 us runs at tt). The
+slicer's ramp starts from its operating point at 1 us. We also tried starting the kick
+at the model's amplitude, with a behavioural source carrying the rectified share of the
+core current so that the bias loop would start at its oscillating point. The envelope
+then relaxes with the crystal's own 2 Lm / Rm of about 20 us, and the loop's remaining
+bias error adds a slow drift; two short probes pointed at 532.9 mV against about 525 mV
+at tt, so the approach was dropped. The test-mode ratio that the model takes is also
+printed by a bench of its own (model_ratio, the operating points alone, 12 s a corner),
+so that the planted mirror fault reruns that and not the whole bench.
+
 **The model's amplitude sits 2 to 3% above the transistors'.** At every corner the model
 bench puts the model's steady gate amplitude 2.1 to 3.1% above the transistor run's (for
 example 541.1 against 525.0 mV at tt, model bench in the release run). The describing function takes M1 as
@@ -272,6 +355,48 @@ an exponential device at its operating point's n UT. We expect the current peaks
 500 mV to reach moderate inversion, where the fundamental grows more slowly, but no run
 has isolated that. The figure is left as it is, because the row allows 10% and any
 correction would be fitted to the comparison.
+
+Benches and CI time
+-------------------
+
+**The residual rows read while the switch was still closed.** The testedge bench read the
+filter's residual 32 us after the test edge and the testmode bench 80 us after it, but
+the hold (0.05 uA into 4 pF) keeps the fast-settle switch closed 80 to 95 us past the
+window comparator's balance. Both rows therefore read a closed switch and could not
+see the filter's own residual, or a comparator whose mismatch held the switch for good.
+Both now read 150 to 160 us after the edge, with no crystal so that the run stays short:
+testmode with mismatch and testhold with nominal devices, which share one circuit and one
+set of readings (benches/test_edge.inc). Each prints the switch gate where it reads and
+the hold time, and own rows bound the gate as hold_start does. At ss_cold, testhold puts
+the switch open 99.8 us after the edge (88.0 us after balance) and reads 0.075 mV with
+15 uV on the switch gate (single-corner run while designing).
+
+**CI outgrew a two-core machine.** The fresh-clone run of commit 4d606fa took 217
+CPU-minutes of ngspice analysis, most of it in four whole-circuit transients at a 2 ns
+step (kick 3173 s, startup 2393 s, testedge 1907 s and clock 1522 s over their corners).
+The changes, each checked at one corner while designing:
+
+* A relative tolerance of 1e-4 was set for every simulation. It is now set only in the
+  decks that read a fraction of a millivolt on a 0.3 V node (testmode, testhold and
+  hold_start). With the default, the old kick deck at tt reads 523.05 mV against 523.9 mV
+  and takes 345 s against 793 s.
+* The kick put 1 pC into the gate. That pushed the gate's mean up by 0.3 V, the
+  oscillation fell to 9.5 mV within 10 us and then built up again over 100 us, so the
+  old run read an amplitude still rising 0.2% in its last 10 us. The Q 1,000 crystal is
+  now released with 130 uA in its motional arm and the gate left alone. The amplitude
+  still settles with the bias loop (about 15 us at tt, 20 us at ss_cold), reads 524.6 mV
+  at tt 70 to 80 us after the release, and a new own row, kick_settled, bounds its change
+  from the 10 us before to 1%.
+* The benches with no crystal (testmode, testhold, hold_start) take 500 ns as their
+  largest step. The testhold figures at ss_cold agree with the 100 ns run to four digits,
+  in half the time.
+* startup stops at 80 us (its clock is steady by 44.7 us at ff_hot_low_supply) and reads
+  its final I0 over 70 to 80 us. testedge raises test at 12 us and stops 44 us after the
+  edge. Its gate-drain peak comes 24.5 us (ff_hot) and 26.7 us (ss_cold) after the edge,
+  and the deck fails if the peak falls in the last 8 us of its window. The clock bench
+  counts from 4 to 20 us, since the crystal starts at its amplitude and clk is regular
+  from the first microsecond. The supply bench lost its copy with no crystal; the
+  current at rest is in the model bench's operating point.
 
 Recorded attempts at missed rows
 --------------------------------

@@ -40,7 +40,7 @@ First review
      - The reference low-pass in the set-point holds I0 near zero for milliseconds
        after power-up, a late ibias and each test edge.
      - Window comparator and switch across the filter; the switch is held closed
-       after balance (0.1 uA into 4 pF, about 40 us by calculation); Iref of 10 uA into Rref = 60 kohm, so C_f charges in
+       after balance (0.05 uA into 4 pF, 80 to 95 us in the testhold and testmode runs, W2); Iref of 10 uA into Rref = 60 kohm, so C_f charges in
        3 us through it.
      - Row startup: 19.8 to 42.4 us (ss_cold). ``make review-startup`` (ibias 50 us late):
        at tt I0 is 13.9 uA 30 us after ibias and the clock settles 30 us after it (80.2 us from the ramp); at ss_cold 10.1 uA and 43.5 us (93.5 us from the ramp, read again after the edge reader was mended to accept a repeated time point); at ff_hot the transient first stopped at 51 us with 'timestep too small' at vdd's branch; it now completes at all four corners (V3). The test edge is the testedge bench (rows test_edge_residual
@@ -126,8 +126,8 @@ Second review
      - major
      - The switch opens 15 mV short of balance, and the rest decays through R_f C_f, so
        the test-mode current runs 5% high for the whole self-test.
-     - The switch stays closed after the window comparator balances (about 40 us by
-       calculation), so vreff settles within it.
+     - The switch stays closed after the window comparator balances (80 to 95 us in the
+       testhold and testmode runs, W2), so vreff settles within it.
      - testmode reads its ratio 80 us after a simulated test edge; own row
        test_edge_residual (32 us after the edge, ringing crystal): 0.02 to 0.10 mV. Fixed.
    * - S3

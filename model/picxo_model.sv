@@ -6,7 +6,7 @@
 // device, x being the gate-source amplitude A / r over n UT, and the network of M1's gate,
 // source and drain turns that transconductance into Rneg. The bias loop settles the held
 // current after power-up and after each test edge, and clk toggles while A exceeds the
-// slicer's threshold.
+// slicer's threshold. Phase noise follows Leeson's expression at the steady amplitude.
 // The defaults are the parameters that the model bench printed at tt on the extracted
 // core, typed in; each corner's run passes its own.
 module picxo_model #(
@@ -35,14 +35,18 @@ module picxo_model #(
   // start, bias loop, slicer and detector
   parameter real START_AMP_V        = 1.0e-6,
   parameter real BIAS_TAU_S         = 10.0e-6,
-  parameter real SLICER_THRESHOLD_V = 3.62e-3,
+  parameter real SLICER_THRESHOLD_V = 11.58e-3,
   parameter real DET_COUPLING       = 0.729,
   parameter real DET_N_UT_V         = 45.0e-3,
 
-  // supply current, and the core current noise at 1 kHz with the loop closed
-  parameter real IDD_BASE_A   = 31.48e-6,
+  // supply current
+  parameter real IDD_BASE_A   = 31.61e-6,
   parameter real IDD_PER_CORE = 1.759,
-  parameter real NOISE_1K_A   = 1.134e-12,  // A per root Hz
+
+  // phase noise: F of the core against Rm at 16 MHz, flicker corner of the held current
+  parameter real TEMPERATURE_K     = 300.15,
+  parameter real NOISE_FACTOR      = 2.992,
+  parameter real FLICKER_CORNER_HZ = 157.0,
 
   parameter real STEP_NS = 1000.0
 ) (
@@ -55,6 +59,7 @@ module picxo_model #(
 );
 
   localparam real PI = 3.14159265358979;
+  localparam real BOLTZMANN_J_K = 1.380649e-23;
   localparam real OMEGA = 2.0 * PI * FREQ_HZ;
   localparam real LM_H = Q * RM_OHM / OMEGA;
   localparam real R_DIVIDER = (C1_F + C2_F) / C2_F;
@@ -73,6 +78,7 @@ module picxo_model #(
   real loaded_q;
   real crystal_power_w;
   real leeson_1k_dbc;
+  real thermal_floor_dbc;
 
   // complex arithmetic
   task automatic cmul(input real ar, ai, br, bi, output real cr, ci);
@@ -177,22 +183,26 @@ module picxo_model #(
     cdiv(1.0, 0.0, ig_re, ig_im, z_re, z_im);
   endtask
 
-  // Leeson estimate at 1 kHz, from .noise. ngspice has no periodic noise analysis, so
-  // the core current noise density at 1 kHz with the loop closed stands for the noise
-  // beside the carrier at that offset; it reaches the crystal in the same ratio as the
-  // core's fundamental current does, and the crystal's loaded Q shapes it.
-  task automatic update_leeson();
-    real z_re, z_im, crystal_current, core_fundamental, noise_power;
+  // Leeson's expression, L(fm) = 10 log10[(F k T / (2 Ps)) (1 + (f0 / (2 QL fm))^2) (1 + fc / fm)]
+  function automatic real leeson_dbc(input real noise_factor, input real corner_hz,
+                                     input real power_w, input real q_loaded, input real offset_hz);
+    return 10.0 * $log10(noise_factor * BOLTZMANN_J_K * TEMPERATURE_K / (2.0 * power_w)
+                         * (1.0 + (FREQ_HZ / (2.0 * q_loaded * offset_hz)) ** 2)
+                         * (1.0 + corner_hz / offset_hz));
+  endfunction
+
+  // Power in Rm at the present amplitude, and the crystal's Q loaded by the core's loss
+  // with M1 off. The thermal floor is the same expression with F = 1 and no flicker.
+  task automatic update_phase_noise();
+    real z_re, z_im, crystal_current;
     core_impedance(gm_large, z_re, z_im);
     crystal_current = amp / $sqrt(z_re * z_re + z_im * z_im);
     crystal_power_w = 0.5 * crystal_current * crystal_current * RM_OHM;
-    core_fundamental = gm_large * amp / R_DIVIDER;
-    noise_power = (crystal_current / core_fundamental) ** 2 * NOISE_1K_A ** 2 * RM_OHM;
     core_impedance(0.0, z_re, z_im);
     loss_ohm = z_re;
     loaded_q = OMEGA * LM_H / (RM_OHM + loss_ohm);
-    leeson_1k_dbc = 10.0 * $log10(noise_power / (2.0 * crystal_power_w)
-                                  * (1.0 + (FREQ_HZ / (2.0 * loaded_q * 1.0e3)) ** 2));
+    leeson_1k_dbc = leeson_dbc(NOISE_FACTOR, FLICKER_CORNER_HZ, crystal_power_w, loaded_q, 1.0e3);
+    thermal_floor_dbc = leeson_dbc(1.0, 0.0, crystal_power_w, loaded_q, 1.0e3);
   endtask
 
   initial begin
@@ -223,7 +233,7 @@ module picxo_model #(
         core_impedance(gm_large, z_re, z_im);
         rneg_ohm = -z_re;
         amp = amp * $exp((rneg_ohm - RM_OHM) / (2.0 * LM_H) * STEP_S);
-        if (amp > 1.0e-3) update_leeson();
+        if (amp > 1.0e-3) update_phase_noise();
       end
       powered = supply_on;
     end

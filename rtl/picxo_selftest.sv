@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Production self-test of PICXO. A rising start raises test_mode, which drops the core
-// to 0.4 times its current, waits 2^14 tck periods for the crystal to settle there, and
+// to 0.4 times its current, waits 2^16 tck periods for the crystal to settle there, and
 // then counts rising clk_xo edges over exactly 16 tck periods, so pass is set only when
 // the count is 254 to 258. test_mode falls as done rises and stays low outside a run,
 // while done and pass hold their result until the next start or reset. rst_n clears
@@ -16,7 +16,10 @@ module picxo_selftest (
   output logic pass
 );
 
-  localparam int TIMER_BITS = 14;
+  // The wait is long because a core that cannot sustain in test mode still clocks on the
+  // crystal's stored energy, whose envelope decays with 2 Lm / (Rm - Rneg), 12 ms at 55 ohm
+  // of test-mode Rneg. After 2^16 tck only parts above about 60 ohm still clock.
+  localparam int TIMER_BITS = 16;
   localparam int COUNT_BITS = 9;
 
   localparam logic [TIMER_BITS-1:0] WINDOW_LAST = TIMER_BITS'(16 - 1);

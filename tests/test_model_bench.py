@@ -122,13 +122,64 @@ class Parameters(unittest.TestCase):
     def test_supply_split(self):
         core = {"i0": 14e-6, "i0_test": 6e-6, "idd": 56e-6, "idd_test": 42e-6,
                 "y_sg_test": complex(-150e-6, -1e-4), "det_coupling": 0.68,
-                "det_id": 0.5e-6, "det_gm": 11e-6, "noise_1k": 1.1e-12}
-        parameters = model_bench.model_parameters(core, ELEMENTS, 5e-3)
+                "det_id": 0.5e-6, "det_gm": 11e-6}
+        noise = {"temperature_k": 300.15, "noise_factor": 3.0, "flicker_corner_hz": 170.0}
+        parameters = model_bench.model_parameters(core, ELEMENTS, 5e-3, noise)
         self.assertAlmostEqual(parameters["IDD_PER_CORE"], 14.0 / 8.0)
         self.assertAlmostEqual(parameters["IDD_BASE_A"] * 1e6, 56.0 - 14.0 * 14.0 / 8.0)
         self.assertAlmostEqual(parameters["TEST_RATIO"], 6.0 / 14.0)
         self.assertAlmostEqual(parameters["N_UT_V"], 14e-6 / 344e-6)
         self.assertAlmostEqual(parameters["N_UT_TEST_V"], 6e-6 / 150e-6)
+        self.assertEqual(parameters["NOISE_FACTOR"], 3.0)
+        self.assertEqual(parameters["FLICKER_CORNER_HZ"], 170.0)
+
+
+def loop_spectrum(white, corner, stop=100e3, peaking=True):
+    # closed-loop current noise, dec 10 from 1 Hz: W + K/f, then the loop's peaking
+    # from a few kHz on
+    frequencies, densities = [], []
+    for step in range(int(round(10 * math.log10(stop))) + 1):
+        frequency = 10.0 ** (step / 10.0)
+        power = white * white * (1.0 + corner / frequency)
+        if peaking:
+            power *= 1.0 + (frequency / 20e3) ** 2 / (1.0 + (frequency / 60e3) ** 4)
+        frequencies.append(frequency)
+        densities.append(math.sqrt(power))
+    return frequencies, densities
+
+
+class Noise(unittest.TestCase):
+    def test_noise_factor_of_rm_alone_is_one(self):
+        four_k_t_rm = 4 * model_bench.BOLTZMANN_J_K * 358.15 * model_bench.RM_OHM
+        self.assertEqual(model_bench.noise_factor(0.0, 358.15), 1.0)
+        self.assertAlmostEqual(model_bench.noise_factor(math.sqrt(four_k_t_rm), 358.15), 2.0)
+
+    def test_flicker_corner_is_found(self):
+        for corner in (50.0, 170.0, 600.0):
+            found, white = model_bench.flicker_corner(*loop_spectrum(1.1e-12, corner))
+            self.assertAlmostEqual(found / corner, 1.0, delta=0.05)
+            self.assertAlmostEqual(white / 1.1e-12, 1.0, delta=0.02)
+
+    def test_white_spectrum_fails(self):
+        frequencies, densities = loop_spectrum(1.1e-12, 0.0, peaking=False)
+        densities = [density * (1.0 + 1e-3 * (index % 2)) for index, density in enumerate(densities)]
+        with self.assertRaises(ValueError):
+            model_bench.flicker_corner(frequencies, densities)
+
+    def test_spectrum_without_flicker_fails(self):
+        frequencies, densities = loop_spectrum(1.1e-12, 170.0)
+        rising = [density * frequency ** 0.5 for frequency, density in zip(frequencies, densities)]
+        with self.assertRaises(ValueError):
+            model_bench.flicker_corner(frequencies, rising)
+
+    def test_density_between_points(self):
+        frequencies, densities = [900.0, 1100.0], [2e-12, 1e-12]
+        self.assertAlmostEqual(model_bench.density_at(frequencies, densities, 900.0), 2e-12)
+        middle = model_bench.density_at(frequencies, densities, math.sqrt(900.0 * 1100.0))
+        self.assertGreater(middle, 1e-12)
+        self.assertLess(middle, 2e-12)
+        with self.assertRaises(ValueError):
+            model_bench.density_at(frequencies, densities, 2e3)
 
 
 def envelope_wave(settled, excess, tau, stop=24e-6, step=2e-9):
@@ -145,7 +196,7 @@ def envelope_wave(settled, excess, tau, stop=24e-6, step=2e-9):
 class Envelope(unittest.TestCase):
     def test_settled_amplitude_from_above_and_below(self):
         for excess in (0.05, -0.05):
-            peaks = model_bench.cycle_peaks(*envelope_wave(0.5, excess, 10e-6), 8e-6)
+            peaks = model_bench.cycle_peaks(*envelope_wave(0.5, excess, 10e-6, stop=20e-6), 8e-6)
             settled, tau, _ = model_bench.settled_amplitude(peaks)
             self.assertAlmostEqual(settled, 0.5, delta=0.5e-3)
             self.assertAlmostEqual(tau / 10e-6, 1.0, delta=0.1)
@@ -155,8 +206,8 @@ class Envelope(unittest.TestCase):
         self.assertTrue(all(abs(amplitude - 0.3) < 1e-3 for _, amplitude in peaks))
 
     def test_growing_envelope_fails(self):
-        times, values = envelope_wave(0.5, 0.0, 10e-6)
-        grown = [0.9 + (value - 0.9) * (1.0 + time / 24e-6) for time, value in zip(times, values)]
+        times, values = envelope_wave(0.5, 0.0, 10e-6, stop=20e-6)
+        grown = [0.9 + (value - 0.9) * (1.0 + time / 20e-6) for time, value in zip(times, values)]
         with self.assertRaises(ValueError):
             model_bench.settled_amplitude(model_bench.cycle_peaks(times, grown, 8e-6))
 
@@ -164,6 +215,11 @@ class Envelope(unittest.TestCase):
         times, values = envelope_wave(0.5, 0.0, 10e-6, stop=9e-6)
         with self.assertRaises(ValueError):
             model_bench.cycle_peaks(times, values, 8e-6)
+
+    def test_frequency_and_means(self):
+        times, values = envelope_wave(0.5, 0.0, 10e-6, stop=20e-6)
+        self.assertAlmostEqual(model_bench.running_frequency(times, values, 8e-6) / 16.4e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(model_bench.mean_over(times, values, 8e-6), 0.9, delta=2e-3)
 
 
 if __name__ == "__main__":

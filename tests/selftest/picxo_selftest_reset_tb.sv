@@ -3,7 +3,7 @@
 // Reset test of picxo_selftest: outputs after reset with inputs open, unknown and driven
 module picxo_selftest_reset_tb;
 
-  localparam int RUN_TICKS = (1 << 14) + 64;
+  localparam int RUN_TICKS = (1 << 16) + 64;
 
   logic rst_n;
   logic tck;

@@ -3,45 +3,54 @@
 // Self-checking testbench of picxo_selftest around the PICXO model
 module picxo_selftest_tb;
 
-  localparam int SETTLE_TICKS = 1 << 14;
+  localparam int SETTLE_TICKS = 1 << 16;
   localparam int START_TICKS  = 8;
   localparam int RUN_TICKS    = SETTLE_TICKS + 64;
   localparam int COUNT_FULL   = 511;
+  localparam int RING_MS      = 100;
 
   // parts
-  localparam int GOOD   = 0;
-  localparam int WEAK   = 1;
-  localparam int FAST   = 2;
-  localparam int SLOW   = 3;
-  localparam int DOUBLE = 4;
+  localparam int GOOD    = 0;
+  localparam int WEAK_30 = 1;
+  localparam int WEAK_48 = 2;
+  localparam int WEAK_55 = 3;
+  localparam int FAST    = 4;
+  localparam int SLOW    = 5;
+  localparam int DOUBLE  = 6;
+  localparam int PARTS   = 7;
 
-  // A weak core sustains at its own I0 but not at 0.4 of it: at 3.5 uA the model's
-  // small-signal Rneg is 94 ohm, at 1.4 uA 30 ohm against Rm 60 ohm, so its 102 mV
-  // falls to about 0.02 mV over the 2^14 tck wait, far below the slicer's threshold.
+  // A weak core sustains at its own I0 but not at 0.4 of it. Each weak I0 is set so that
+  // the model's small-signal Rneg in test mode (gm of TEST_RATIO I0 over N_UT_TEST_V) is
+  // 30.5, 48.0 and 55.0 ohm against Rm 60 ohm, and 94, 135 and 151 ohm in normal mode.
+  // The report lines print the figure that each part has with the model's defaults.
   // The part at twice the frequency gets four times the current, because gm_crit
   // grows with the square of frequency and the counter must see it ring.
-  localparam real WEAK_I0_A   = 3.5e-6;
-  localparam real DOUBLE_I0_A = 4.0 * 14.35e-6;
+  localparam real WEAK_30_I0_A = 3.5e-6;
+  localparam real WEAK_48_I0_A = 4.837e-6;
+  localparam real WEAK_55_I0_A = 5.374e-6;
+  localparam real DOUBLE_I0_A  = 4.0 * 14.35e-6;
 
-  logic       tck        = 1'b0;
-  logic       rst_n;
-  logic       start      = 1'b0;
-  logic       clock_gate = 1'b1;
-  logic [4:0] supply_on  = '0;
-  logic [4:0] part_clk;
-  int         selected   = GOOD;
+  logic             tck        = 1'b0;
+  logic             rst_n;
+  logic             start      = 1'b0;
+  logic             clock_gate = 1'b1;
+  logic [PARTS-1:0] supply_on  = '0;
+  logic [PARTS-1:0] part_clk;
+  int               selected   = GOOD;
 
-  real amp_good, amp_weak, amp_fast, amp_slow, amp_double;
+  real amp_good, amp_weak_30, amp_weak_48, amp_weak_55, amp_fast, amp_slow, amp_double;
 
   logic clk_xo;
   logic test_mode;
   logic done;
   logic pass;
 
-  int  failures     = 0;
-  int  cases        = 0;
-  int  window_count = -1;
-  real window_amp   = 0.0;
+  int    failures     = 0;
+  int    cases        = 0;
+  int    window_count = -1;
+  real   start_amp    = 0.0;
+  real   window_amp   = 0.0;
+  string part_note    = "";
 
   always #500 tck = ~tck;
 
@@ -53,9 +62,19 @@ module picxo_selftest_tb;
     .xg_amp(amp_good), .amp_diff(), .idd()
   );
 
-  picxo_model #(.I0_A(WEAK_I0_A)) weak_part (
-    .supply_on(supply_on[WEAK]), .test(test_mode && selected == WEAK), .clk(part_clk[WEAK]),
-    .xg_amp(amp_weak), .amp_diff(), .idd()
+  picxo_model #(.I0_A(WEAK_30_I0_A)) weak_30_part (
+    .supply_on(supply_on[WEAK_30]), .test(test_mode && selected == WEAK_30), .clk(part_clk[WEAK_30]),
+    .xg_amp(amp_weak_30), .amp_diff(), .idd()
+  );
+
+  picxo_model #(.I0_A(WEAK_48_I0_A)) weak_48_part (
+    .supply_on(supply_on[WEAK_48]), .test(test_mode && selected == WEAK_48), .clk(part_clk[WEAK_48]),
+    .xg_amp(amp_weak_48), .amp_diff(), .idd()
+  );
+
+  picxo_model #(.I0_A(WEAK_55_I0_A)) weak_55_part (
+    .supply_on(supply_on[WEAK_55]), .test(test_mode && selected == WEAK_55), .clk(part_clk[WEAK_55]),
+    .xg_amp(amp_weak_55), .amp_diff(), .idd()
   );
 
   picxo_model #(.FREQ_HZ(16.0e6 * 1.02)) fast_part (
@@ -81,17 +100,48 @@ module picxo_selftest_tb;
   function automatic real selected_amp();
     case (selected)
       GOOD:    return amp_good;
-      WEAK:    return amp_weak;
+      WEAK_30: return amp_weak_30;
+      WEAK_48: return amp_weak_48;
+      WEAK_55: return amp_weak_55;
       FAST:    return amp_fast;
       SLOW:    return amp_slow;
       default: return amp_double;
     endcase
   endfunction
 
-  // count and amplitude for the report lines
+  // The small-signal Rneg comes from the model's own network at the test-mode current
+  // and slope, so the printed figure follows any change in the model's defaults.
+  task automatic weak_rneg(input int part, output real test_ohm, output real normal_ohm);
+    real normal_re, test_re, im;
+
+    case (part)
+      WEAK_30: begin
+        weak_30_part.core_impedance(WEAK_30_I0_A / weak_30_part.N_UT_V, normal_re, im);
+        weak_30_part.core_impedance(weak_30_part.TEST_RATIO * WEAK_30_I0_A / weak_30_part.N_UT_TEST_V,
+                                    test_re, im);
+      end
+      WEAK_48: begin
+        weak_48_part.core_impedance(WEAK_48_I0_A / weak_48_part.N_UT_V, normal_re, im);
+        weak_48_part.core_impedance(weak_48_part.TEST_RATIO * WEAK_48_I0_A / weak_48_part.N_UT_TEST_V,
+                                    test_re, im);
+      end
+      default: begin
+        weak_55_part.core_impedance(WEAK_55_I0_A / weak_55_part.N_UT_V, normal_re, im);
+        weak_55_part.core_impedance(weak_55_part.TEST_RATIO * WEAK_55_I0_A / weak_55_part.N_UT_TEST_V,
+                                    test_re, im);
+      end
+    endcase
+    test_ohm   = -test_re;
+    normal_ohm = -normal_re;
+  endtask
+
+  // count and amplitudes for the report lines
   always @(posedge tck)
     if (dut.state == 2'd3)
       window_count = int'(dut.count);
+
+  always @(posedge test_mode)
+    start_amp = selected_amp();
 
   always @(posedge dut.window_en)
     window_amp = selected_amp();
@@ -120,6 +170,7 @@ module picxo_selftest_tb;
 
     timeouts     = 0;
     window_count = -1;
+    start_amp    = 0.0;
     window_amp   = 0.0;
     pulse_start();
 
@@ -161,8 +212,9 @@ module picxo_selftest_tb;
       counted = $sformatf("%0d", window_count);
     cases++;
     failures += int'(expected != observed) + timeouts;
-    $display("case %-16s expected %s | observed %s | %s | count %s, amplitude %.1f mV at the window",
-             name, expected, observed, verdict, counted, 1.0e3 * window_amp);
+    $display("case %-16s expected %s | observed %s | %s | count %s, amplitude %.4g mV at the test edge, %.4g mV at the window%s",
+             name, expected, observed, verdict, counted, 1.0e3 * start_amp, 1.0e3 * window_amp, part_note);
+    part_note = "";
   endfunction
 
   task automatic expect_run(string name, int part, logic passes);
@@ -171,6 +223,30 @@ module picxo_selftest_tb;
     selected = part;
     run_test(0, timeouts);
     check(name, $sformatf("pass=%b done=1 test_mode=0", passes), outputs(), timeouts);
+  endtask
+
+  // A weak part must start from its full normal-mode amplitude, so the run waits until
+  // the amplitude has moved less than 0.1% over 1 ms. An amplitude that never settles
+  // counts as a timeout.
+  task automatic expect_weak_fails(string name, int part);
+    real test_ohm, normal_ohm, last_amp;
+    int  timeouts;
+    int  waits   = 0;
+    bit  settled = 1'b0;
+
+    selected = part;
+    while (!settled && waits < RING_MS) begin
+      last_amp = selected_amp();
+      #1ms;
+      waits++;
+      settled = last_amp > 0.0 && (selected_amp() - last_amp) ** 2 < (1.0e-3 * last_amp) ** 2;
+    end
+
+    weak_rneg(part, test_ohm, normal_ohm);
+    part_note = $sformatf(", small-signal Rneg %.1f ohm in test mode, %.1f ohm in normal mode",
+                          test_ohm, normal_ohm);
+    run_test(0, timeouts);
+    check(name, "pass=0 done=1 test_mode=0", outputs(), timeouts + int'(!settled));
   endtask
 
   initial begin
@@ -183,7 +259,6 @@ module picxo_selftest_tb;
     rst_n = 1'b0;
     #2000;
     supply_on[GOOD] = 1'b1;
-    supply_on[WEAK] = 1'b1;
     #1000;
     rst_n = 1'b1;
 
@@ -218,6 +293,7 @@ module picxo_selftest_tb;
           {observed, ", then ", outputs()}, timeouts);
 
     // no clock since reset
+    supply_on[WEAK_30] = 1'b1;
     set_gate(1'b0);
     @(negedge tck);
     rst_n = 1'b0;
@@ -227,10 +303,18 @@ module picxo_selftest_tb;
     set_gate(1'b1);
     supply_on[GOOD] = 1'b0;
 
-    // weak core, ringing in normal mode since power-up
+    // weak cores, each ringing in normal mode since power-up and powered one run ahead
+    supply_on[WEAK_48] = 1'b1;
+    expect_weak_fails("weak_core_30", WEAK_30);
+    supply_on[WEAK_30] = 1'b0;
+
+    supply_on[WEAK_55] = 1'b1;
+    expect_weak_fails("weak_core_48", WEAK_48);
+    supply_on[WEAK_48] = 1'b0;
+
     supply_on[FAST] = 1'b1;
-    expect_run("weak_core", WEAK, 1'b0);
-    supply_on[WEAK] = 1'b0;
+    expect_weak_fails("weak_core_55", WEAK_55);
+    supply_on[WEAK_55] = 1'b0;
 
     // frequency off by 2%, and doubled
     supply_on[SLOW] = 1'b1;
@@ -252,7 +336,7 @@ module picxo_selftest_tb;
 
   // The waits above are bounded; this only catches a bench that hangs elsewhere.
   initial begin
-    #400ms;
+    #2000ms;
     $display("summary: simulation limit reached");
     $finish;
   end
