@@ -24,8 +24,9 @@ the critical value of the tank, and the loop also feeds the core's low-frequency
 back to the gate in antiphase. A low-pass filter on the reference keeps the
 amplifier's reference quiet, and a window comparator closes a switch across it while
 the reference is moving (power-up, a late ibias, each test edge), so the current
-is within 1.1% of its final value 30 us after the supply ramp at tt and at the fast
-corners, and within 2% by 80 us at ss_cold (startup bench, extracted).
+is within 1.3% of its held value 30 us after the supply ramp at tt and at the fast
+corners (startup bench, extracted); at ss_cold it overshoots and comes back over the
+next 50 us (see Start-up).
 
 The five-leg mirror takes the host's 1 uA at ibias and sets every current in the macro.
 With test high, three of the five Iref legs are switched off, so Iref, and with it I0,
@@ -33,7 +34,17 @@ drops to 0.4 times its value. The detector couples xg into an NMOS peak follower
 identical replica, both biased from one level, so amp minus amp_ref reads the amplitude
 alone. The slicer couples xg into two self-biased, current-starved inverting stages and
 a comparator against the second stage's own mean, so the clock's duty cycle stays near
-50% from 80 mV of gate amplitude upward, and clk rests low while the crystal is still.
+50% from 200 mV of gate amplitude upward. The comparator's pair is three to one in
+width, which parks clk low with no input about eight sigma clear of its mismatch, so the
+slicer needs 7.6 to 22.9 mV of gate amplitude before it clocks.
+
+The detector's own bench at tt gives 21, 69, 193 and 326 mV of amp minus amp_ref for
+gate amplitudes of 100, 200, 400 and 600 mV at a gate dc level of 1.0 V, and the same
+193 mV for 400 mV with the dc level at 0.6 V or at 1.45 V (detector bench of
+``make blocks``, schematic). The slicer's own bench gives one clk edge pair a cycle at
+80, 200 and 600 mV at every corner, with a duty cycle of 49.1 to 51.2% at 200 mV and
+43.5 to 52.5% at 80 mV (slicer bench, schematic, nominal runs of the slicer of this
+tree while designing).
 
 ::
 
@@ -70,7 +81,7 @@ Pins
      - ground and substrate
    * - xg
      - analog
-     - 1.06 to 1.35 V dc at rest, 0.74 to 1.00 V mean and 482 to 552 mV peak while
+     - 1.06 to 1.35 V dc at rest, 0.75 to 0.98 V mean and 484 to 550 mV peak while
        oscillating
      - crystal to ground; C0 of 2 pF covers crystal, package and pad
    * - ibias
@@ -134,6 +145,13 @@ its schematic alone.
      - 473.8
      - ohm
      - extracted, rneg
+   * - Negative resistance at 16 MHz, test high
+     - at least 90 (own)
+     - 133.2
+     - 169.8
+     - 219.7
+     - ohm
+     - extracted, rneg_test
    * - Test-mode over normal core current, 20 mismatch samples a corner
      - 0.36 to 0.44
      - 0.399
@@ -143,16 +161,23 @@ its schematic alone.
      - extracted, test_ratio
    * - Peak gate amplitude, Q 1,000 crystal after a kick
      - 200 to 600
-     - 482.1
-     - 523.9
-     - 552.2
+     - 483.9
+     - 525.1
+     - 550.0
      - mV
      - extracted, amplitude
+   * - Change of that amplitude over its last 10 us
+     - -1 to 1 (own)
+     - 0.05
+     - 0.21
+     - 0.24
+     - %
+     - extracted, kick_settled
    * - Supply current, oscillating, clk into 50 fF
      - at most 60 at tt
      - 54.3
-     - 57.5
-     - 60.6
+     - 57.4
+     - 60.4
      - uA
      - extracted, supply_current (tt) and clock bench
    * - Phase margin of the bias loop
@@ -172,36 +197,36 @@ its schematic alone.
    * - Clock cycles in 16 us, Q 50,000 crystal
      - 254 to 258
      - 255
-     - 256
-     - 256
+     - 255
+     - 255
      - cycles
      - extracted, clock_tt and clock
    * - Clock cycles in 16 us, test high
      - 254 to 258 (own)
      - 255
      - 255
-     - 256
+     - 255
      - cycles
      - extracted, clock_test
    * - clk duty cycle, normal and test mode
      -
-     - 47.6
-     - 48.8 to 48.9
-     - 49.7
+     - 49.2
+     - 52.0 to 52.1
+     - 52.4
      - %
      - extracted, clock bench
    * - Start-up, 1 us supply ramp to a steady clock, Q 1,000 crystal
      - at most 100
-     - 36.3
-     - 36.3
-     - 44.8
+     - 40.9
+     - 40.9
+     - 51.2
      - us
      - extracted, startup
    * - amp minus amp_ref over the peak gate amplitude
      - 0.3 to 0.7 (own)
-     - 0.520
-     - 0.577
-     - 0.625
+     - 0.521
+     - 0.578
+     - 0.624
      -
      - extracted, detector_transfer
    * - amp minus amp_ref with no signal, 20 mismatch samples
@@ -213,11 +238,18 @@ its schematic alone.
      - schematic, detector_zero_match
    * - clk duty cycle at 200 mV, 20 mismatch samples
      - 45 to 55 (own)
-     - 45.6
-     - 46.4 to 51.7
-     - 52.4
+     - 46.9
+     - 49.6 to 52.1
+     - 52.1
      - %
      - schematic, slicer_duty_match
+   * - Slicer current at rest, 20 mismatch samples
+     - at most 15 (own)
+     - 7.8
+     - 8.9 to 12.7
+     - 13.3
+     - uA
+     - schematic, slicer_rest_idd
    * - M1 gate-drain voltage after a test edge
      - at most 1.95 (own)
      - 0.89
@@ -225,18 +257,25 @@ its schematic alone.
      - 1.64
      - V
      - extracted, test_edge_vgd
+   * - Filter residual 150 us after a test edge, switch open
+     - at most 1 (own)
+     - 0.057
+     - 0.086 to 0.112
+     - 0.146
+     - mV
+     - extracted, test_edge_residual and filter_residual_match
    * - Model amplitude error against the transistors
      - at most 10
-     - 2.1
-     - 3.1
-     - 3.1
+     - 2.0
+     - 2.9
+     - 2.9
      - %
      - model, model_amplitude
-   * - Phase noise at 1 kHz, Leeson estimate from .noise
+   * - Phase noise at 1 kHz, Leeson estimate
      - at most -130 (stretch)
-     - -149.9
-     - -147.5
-     - -145.0
+     - -141.8
+     - -140.8
+     - -139.6
      - dBc/Hz
      - model, phase_noise
    * - Self-test bench, failed checks in Icarus and Verilator
@@ -246,6 +285,13 @@ its schematic alone.
      -
      -
      - RTL, selftest_bench
+   * - Smallest test-mode Rneg that passes the self-test
+     - at least 55 (own)
+     -
+     - 60.2
+     -
+     - ohm
+     - RTL and model, selftest_screen
    * - Self-test outputs unknown after reset
      - 0
      -
@@ -256,7 +302,7 @@ its schematic alone.
    * - Self-test setup slack (slow) and hold slack (fast), 5% derate
      - at least 0
      -
-     - 17.08 and 0.089
+     - 16.86 and 0.079
      -
      - ns
      - flow, flow_setup_slack and flow_hold_slack
@@ -268,14 +314,13 @@ its schematic alone.
      -
      - flow, flow_violations
 
-Figures from the release run of the sign-off configuration of the whole circuit (``signoff run
-signoff/picxo.toml --release``, 2026-12-24, commit e3ef1ea, whose cells, benches, model
-and logic are those of this datasheet's tree), whose
-spec/table.md and run logs hold every figure here. The clock bench averages the supply
-current over 12 to 20 us of its run, ibias included. The specification bounds the
-supply current at tt only; it is 60.6 uA at ff_hot. The row noise_cut is the only
-figure that misses its limit; it is on the pending list with four recorded attempts
-(see Unmet figures).
+Figures from the fresh-clone CI run of commit 4f73dff (``.ci/run``, which runs
+``signoff run signoff/picxo.toml``, 2026-12-25), whose cells, benches, model and logic
+are those of this datasheet's tree, from its spec/table.md, values.csv and run logs.
+The clock bench averages the supply current over 10 to 18 us of its run, ibias
+included. The specification bounds the supply current at tt only; it is 60.4 uA at
+ff_hot. The row noise_cut is the only figure that misses its limit; it is on the
+pending list with four recorded attempts (see Unmet figures).
 
 Supply current
 --------------
@@ -292,28 +337,28 @@ The macro's whole supply current, ibias included, in each state:
      - ff_hot_low_supply
      - Source
    * - oscillating, normal mode (uA)
-     - 57.5
-     - 54.2
-     - 60.6
-     - 57.7
+     - 57.4
+     - 54.3
+     - 60.4
+     - 57.6
      - extracted, clock bench
    * - oscillating, test mode (uA)
-     - 42.3
-     - 39.6
-     - 45.2
+     - 42.2
+     - 39.7
+     - 45.0
      - 42.5
      - extracted, clock bench with test high
    * - at rest, normal mode (uA)
-     - 56.7
-     - 53.4
-     - 58.9
-     - 56.8
+     - 56.9
+     - 53.7
+     - 59.0
+     - 57.0
      - extracted, operating point of the model bench
    * - at rest, test mode (uA)
-     - 41.7
-     - 39.3
-     - 43.6
      - 41.8
+     - 39.5
+     - 43.7
+     - 41.9
      - extracted, operating point of the model bench
 
 At rest the crystal is still and clk is low. The slicer's self-biased stages draw their
@@ -326,7 +371,8 @@ Start-up
 
 From a 1 us supply ramp with ibias present, the bias loop closes its fast-settle switch,
 brings I0 near its final value and opens the switch again. The startup bench reads I0
-averaged over 29 to 31 us and 79 to 81 us after the ramp, and over 110 to 120 us:
+averaged over 29 to 31 us and over 60 to 70 us after the ramp, against the held I0 of
+the model bench's operating point:
 
 .. list-table::
    :header-rows: 1
@@ -341,27 +387,35 @@ averaged over 29 to 31 us and 79 to 81 us after the ramp, and over 110 to 120 us
      - 9.74
      - 14.64
      - 14.46
-   * - I0 at 80 us (uA)
-     - 14.38
-     - 14.40
-     - 14.61
-     - 14.47
-   * - I0 over 110 to 120 us (uA)
-     - 14.38
-     - 14.15
-     - 14.54
+   * - I0 over 60 to 70 us (uA)
+     - 14.69
+     - 15.13
+     - 14.96
+     - 14.80
+   * - held I0, model bench operating point (uA)
+     - 14.35
+     - 14.10
+     - 14.52
      - 14.31
 
-The self-biased slicer rests with clk low and starts toggling at a few millivolts of
-gate amplitude (3.6 mV at tt, 2.8 to 5.9 mV over the corners, model bench). With the
-Q 1,000 crystal of the startup bench, the clock is steady 36.3 to 44.8 us after the ramp
-(extracted, startup row). A late ibias (50 us after the supply) gives a steady clock
-40.3 to 59.0 us after ibias (extracted, ``make review-startup``; at ff_hot_low_supply
-that run stops at the end of ibias's ramp with "timestep too small", and the figure there
-is from the same deck with a 1 ns maximum step, see the design notes).
+At ss_cold the loop is still coming out of its power-up overshoot at 60 to 70 us, 7%
+above its held current. While the crystal builds up, the mean current also runs a few
+percent above the held value at the other corners.
+
+The self-biased slicer rests with clk low and starts toggling once the gate amplitude
+passes its designed offset (11.6 mV at tt, 9.3 to 21.4 mV over the corners, model
+bench). With the Q 1,000 crystal of the startup bench, the clock is steady 40.9 to
+51.2 us after the ramp (extracted, startup row). A late ibias (50 us after the supply)
+gave a steady clock 40.3 to 59.0 us after ibias (extracted, ``make review-startup``,
+run with the slicer as it was before its rest offset was raised, and not run again
+since; at ff_hot_low_supply that run stops at the end of ibias's ramp with "timestep too
+small", and the figure there is from the same deck with a 1 ns maximum step, see the
+design notes).
 
 The production crystal, at Q 50,000, is too slow for a transistor run. The model, on
-parameters from each corner's block runs (``make curves``, bench model_start), gives:
+parameters from each corner's block runs (``make curves``, bench model_start, run before
+the slicer's rest offset was raised and not run again since, so the first clk edges
+below come a little early), gives:
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +594,8 @@ which sits in series with the motional arm, added to Rm's own 4kT Rm, over 4kT R
 the flicker corner of the core current with the bias loop closed, where a fit of a white
 and a 1/f part between 10 Hz and the spectrum's lowest point meets. Both come from .noise
 runs in the model bench. The thermal floor is the same expression with F = 1 and no
-flicker term.
+flicker term. The table is the model bench of the fresh-clone CI run of commit 4f73dff;
+the estimate sits 4.8 to 6.0 dB above the floor at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -597,14 +652,14 @@ the clock is then steady within 40 to 59 us of ibias (``make review-startup``).
 
 **test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
 CMOS input to the mirror's switches and must not float. After a test edge the
-fast-settle switch stays closed 80 to 95 us past the window comparator's balance, and
+fast-settle switch stays closed 59 to 106 us past the window comparator's balance, and
 150 us after the edge the filtered reference is within 1 mV of its new value with the
 switch open (own rows test_edge_residual and filter_residual_match). While the crystal
 rings, M1's gate-drain voltage stays below 1.95 V through the edge (own row
 test_edge_vgd).
 
 **clk.** clk drives at most 50 fF. It rests low while the crystal is still, and its duty
-cycle is 47.6 to 49.7% with the production crystal (clock bench, both modes).
+cycle is 49.2 to 52.4% with the production crystal (clock bench, both modes).
 
 **amp and amp_ref.** Read the difference with a high-impedance input (a comparator or an
 ADC buffer); amp minus amp_ref is 0.52 to 0.62 of the peak gate amplitude.
@@ -652,5 +707,5 @@ The noise cut of the bias loop at 1 kHz (core current noise with the loop opened
 closed) is 16.5 to 19.2 dB against the specification's 20 dB. The amplifier's NMOS loads
 and Rs carry most of the closed-loop noise; four attempts (design notes, "Recorded
 attempts at missed rows") raised it from -7.4 dB but not to 20 dB without losing phase
-margin or start-up time. The Leeson estimate below -145 dBc/Hz at 1 kHz leaves wide room
+margin or start-up time. The Leeson estimate of -139.6 dBc/Hz or better at 1 kHz leaves wide room
 against its -130 dBc/Hz goal all the same.

@@ -361,7 +361,7 @@ Benches and CI time
 
 **The residual rows read while the switch was still closed.** The testedge bench read the
 filter's residual 32 us after the test edge and the testmode bench 80 us after it, but
-the hold (0.05 uA into 4 pF) keeps the fast-settle switch closed 80 to 95 us past the
+the hold (0.05 uA into 4 pF) keeps the fast-settle switch closed 59 to 106 us past the
 window comparator's balance. Both rows therefore read a closed switch and could not
 see the filter's own residual, or a comparator whose mismatch held the switch for good.
 Both now read 150 to 160 us after the edge, with no crystal so that the run stays short:
@@ -369,34 +369,103 @@ testmode with mismatch and testhold with nominal devices, which share one circui
 set of readings (benches/test_edge.inc). Each prints the switch gate where it reads and
 the hold time, and own rows bound the gate as hold_start does. At ss_cold, testhold puts
 the switch open 99.8 us after the edge (88.0 us after balance) and reads 0.075 mV with
-15 uV on the switch gate (single-corner run while designing).
+15 uV on the switch gate (single-corner run while designing). In the fresh-clone CI run
+of commit 4f73dff the switch opens 68 to 119 us after the edge over 20 samples at four
+corners, the residual is 0.057 to 0.146 mV and the switch gate 0.14 mV at most.
 
 **CI outgrew a two-core machine.** The fresh-clone run of commit 4d606fa took 217
 CPU-minutes of ngspice analysis, most of it in four whole-circuit transients at a 2 ns
-step (kick 3173 s, startup 2393 s, testedge 1907 s and clock 1522 s over their corners).
-The changes, each checked at one corner while designing:
+step (kick 3173 s, startup 2393 s, testedge 1907 s and clock 1522 s over their corners),
+and the model bench ran twice, once more for the planted mirror fault. Earlier CI runs
+had taken about half as long on the same benches (kick 1885 s, startup 1375 s at commit
+ca250e0) with no change to their circuits, and we did not find out why. The changes,
+each checked at one corner while designing:
 
 * A relative tolerance of 1e-4 was set for every simulation. It is now set only in the
   decks that read a fraction of a millivolt on a 0.3 V node (testmode, testhold and
-  hold_start). With the default, the old kick deck at tt reads 523.05 mV against 523.9 mV
-  and takes 345 s against 793 s.
+  hold_start). With the default, the old kick deck at tt reads 523.05 mV against
+  523.9 mV and takes 345 s against 793 s.
 * The kick put 1 pC into the gate. That pushed the gate's mean up by 0.3 V, the
   oscillation fell to 9.5 mV within 10 us and then built up again over 100 us, so the
   old run read an amplitude still rising 0.2% in its last 10 us. The Q 1,000 crystal is
   now released with 130 uA in its motional arm and the gate left alone. The amplitude
-  still settles with the bias loop (about 15 us at tt, 20 us at ss_cold), reads 524.6 mV
-  at tt 70 to 80 us after the release, and a new own row, kick_settled, bounds its change
-  from the 10 us before to 1%.
+  still settles with the bias loop (about 15 us at tt, 20 us at ss_cold), and the bench
+  reads it over 60 to 70 us. A new own row, kick_settled, bounds its change from the
+  10 us before to 1%. At ss_cold, the slowest corner, it moves 0.24% in those 10 us,
+  which with a 20 us time constant leaves about 0.6% still to come (549.98 mV read).
 * The benches with no crystal (testmode, testhold, hold_start) take 500 ns as their
   largest step. The testhold figures at ss_cold agree with the 100 ns run to four digits,
   in half the time.
-* startup stops at 80 us (its clock is steady by 44.7 us at ff_hot_low_supply) and reads
-  its final I0 over 70 to 80 us. testedge raises test at 12 us and stops 44 us after the
-  edge. Its gate-drain peak comes 24.5 us (ff_hot) and 26.7 us (ss_cold) after the edge,
-  and the deck fails if the peak falls in the last 8 us of its window. The clock bench
-  counts from 4 to 20 us, since the crystal starts at its amplitude and clk is regular
-  from the first microsecond. The supply bench lost its copy with no crystal; the
-  current at rest is in the model bench's operating point.
+* startup stops at 70 us (its clock is steady by 51.2 us at ff_hot_low_supply with the
+  new slicer) and reads its last I0 over 60 to 70 us. testedge raises test at 10 us and
+  stops 40 us after the edge. Its gate-drain peak comes 22 to 27 us after the edge, and
+  the deck fails if the peak falls in the last 8 us of its window. The clock bench counts
+  from 2 to 18 us, since the crystal starts at its amplitude and clk is regular from the
+  first microsecond, and reads the supply current over 10 to 18 us. The supply bench lost
+  its copy with no crystal; the current at rest is in the model bench's operating point.
+* slicer_match summed the time clk spent high at a 0.2 ns step. clock_edges.py now reads
+  its duty cycle from interpolated edges over 32 whole cycles at a 0.5 ns step, within
+  0.1 point of the old figure in four samples at ff_hot_low_supply, in 40% of the time.
+* The model bench's kick runs 20 us with its envelope fitted (see Model and self-test),
+  and the mirror fault reruns model_ratio, the operating points alone, instead of the
+  whole bench.
+
+The fresh-clone CI run of commit 4f73dff (2026-12-25, 8 cores) gave the figures below,
+read from its build folder by tools/analysis_time.py once that was mended to find the
+faults' copies. The run's own print, 90.5 CPU-minutes, had left out the 55 s of fault
+reruns, which sit one folder deeper than the report looked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Analysis time (s)
+   * - kick
+     - 4
+     - 1085
+   * - slicer_match
+     - 80
+     - 690
+   * - testedge
+     - 4
+     - 645
+   * - startup
+     - 4
+     - 608
+   * - testmode
+     - 80
+     - 552
+   * - clock (with clock_test)
+     - 8
+     - 537
+   * - model
+     - 4
+     - 420
+   * - detector_match
+     - 80
+     - 392
+   * - slicer_rest
+     - 80
+     - 198
+   * - supply
+     - 1
+     - 95
+   * - hold_start
+     - 4
+     - 70
+   * - model_ratio, and its rerun under the mirror fault
+     - 8
+     - 94
+   * - rneg with rneg_test, and its rerun under the Rref fault
+     - 12
+     - 37
+   * - loop, loopnoise, testhold, bias_loop_gain, colpitts_divider
+     - 20
+     - 62
+
+That is 5483 s, or 91.4 CPU-minutes, against 100. The run took 19 minutes of wall time; the selftest
+bench, now about 6 minutes with its screen, runs no ngspice.
 
 Recorded attempts at missed rows
 --------------------------------

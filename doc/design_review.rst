@@ -3,14 +3,16 @@ Design review
 
 The plan was reviewed twice by reading, before any circuit was built: once for the
 first plan (cases R1 to R10) and once more for the plan as fixed (cases S1 to S6). The
-first cut was then reviewed as built (cases V1 to V8). Each table keeps each failing
+first cut was then reviewed as built (cases V1 to V8), and the built specification once
+more (cases W1 to W6). Each table keeps each failing
 case, its severity, the fix or the reason for none, and the test or run that covers it,
 with the result of that run. The first two tables quote the runs made when each case was
 closed, on the first cut's schematic with estimated wire loads, except S3, which quotes
 the model_start runs of ``make curves`` on the parameters of this tree's extracted core. The third quotes the
 release run of 2026-12-24 (``signoff run signoff/picxo.toml --release``), in which
 picxo_colpitts and picxo_bias_loop are simulated from their extracted layouts and the
-other blocks from their schematics. A run named ``make review-*`` is a make target outside CI, and a row
+other blocks from their schematics. The fourth quotes the fresh-clone CI run of commit
+4f73dff (2026-12-25) on the same mix. A run named ``make review-*`` is a make target outside CI, and a row
 name is a row of ``signoff run``.
 
 First review
@@ -40,7 +42,7 @@ First review
      - The reference low-pass in the set-point holds I0 near zero for milliseconds
        after power-up, a late ibias and each test edge.
      - Window comparator and switch across the filter; the switch is held closed
-       after balance (0.05 uA into 4 pF, 80 to 95 us in the testhold and testmode runs, W2); Iref of 10 uA into Rref = 60 kohm, so C_f charges in
+       after balance (0.05 uA into 4 pF, 59 to 106 us in the testhold and testmode runs, W2); Iref of 10 uA into Rref = 60 kohm, so C_f charges in
        3 us through it.
      - Row startup: 19.8 to 42.4 us (ss_cold). ``make review-startup`` (ibias 50 us late):
        at tt I0 is 13.9 uA 30 us after ibias and the clock settles 30 us after it (80.2 us from the ramp); at ss_cold 10.1 uA and 43.5 us (93.5 us from the ramp, read again after the edge reader was mended to accept a repeated time point); at ff_hot the transient first stopped at 51 us with 'timestep too small' at vdd's branch; it now completes at all four corners (V3). The test edge is the testedge bench (rows test_edge_residual
@@ -126,7 +128,7 @@ Second review
      - major
      - The switch opens 15 mV short of balance, and the rest decays through R_f C_f, so
        the test-mode current runs 5% high for the whole self-test.
-     - The switch stays closed after the window comparator balances (80 to 95 us in the
+     - The switch stays closed after the window comparator balances (59 to 106 us in the
        testhold and testmode runs, W2), so vreff settles within it.
      - testmode reads its ratio 80 us after a simulated test edge; own row
        test_edge_residual (32 us after the edge, ringing crystal): 0.02 to 0.10 mV. Fixed.
@@ -258,3 +260,82 @@ amplitude (detector_400_match); the filter residual with the window comparator's
 mismatch is 0.094 mV at most (filter_residual_match, extracted core); the slicer's duty
 cycle at 200 mV is 45.6 to 52.4% (slicer_duty_match, schematic), whose low end sits
 near the project's own bound of 45%.
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - W1
+     - serious
+     - The self-test passed cores that cannot sustain in test mode: after the 2^14 tck
+       wait a part above about 50 ohm of test-mode Rneg still clocked on the crystal's
+       stored energy, and the 48 ohm weak part had left the bench for a 30 ohm one. No
+       transistor row bounded Rneg with test high.
+     - The wait is 2^16 tck (65.5 ms). The selftest bench holds weak parts at 30.5,
+       48.0 and 55.0 ohm of test-mode Rneg, each started from its settled normal-mode
+       amplitude, and a screen run over 37 model parts. Own rows rneg_test and
+       selftest_screen. The datasheet states the screen.
+     - selftest_bench: 0 failures, all three weak parts fail (0.16 mV left at the window
+       for the 55 ohm part). selftest_screen: 60.2 ohm (163 ohm in normal mode) at the
+       model's 11.58 mV threshold, at least 55. rneg_test: 133.2 to 219.7 ohm, at least
+       90. The window_15 fault is still caught. Fixed.
+   * - W2
+     - serious
+     - test_edge_residual and filter_residual_match read while the fast-settle switch was
+       still closed, and the hold comments and this table gave 35 to 40 us and 0.1 uA.
+     - Both read 150 to 160 us after the test edge on the testmode circuit with no
+       crystal (testhold nominal, testmode with mismatch), with the switch gate printed
+       and bounded by own rows test_edge_switch and filter_switch_match. The comments
+       and R2 and S2 give the measured hold.
+     - The switch opens 68 to 119 us after the edge, 59 to 106 us past balance (testmode
+       and testhold, four corners, 20 samples). test_edge_residual 0.075 to 0.131 mV,
+       filter_residual_match 0.146 mV at most, switch gate 0.14 mV at most. Fixed.
+   * - W3
+     - serious
+     - The slicer's rest state rested on about one sigma of offset: chatter at rest,
+       clk resting high and a 52.7 uA crowbar in some mismatch samples.
+     - The comparator's pair is twelve units against four on the mean2 side, about
+       40 mV of designed offset and eight sigma at ss_cold (design notes, Blocks). The
+       slicer_rest rows run 20 samples at four corners and bound clk edges, the clk
+       level and the rest current.
+     - slicer_rest: no clk edge, clk at 0.7 uV at most, 7.8 to 13.3 uA, ripple 0.0004 mV
+       at most (schematic, 80 samples). slicer_duty_match 46.9 to 52.1%. The slicer
+       clocks from 9.3 to 21.4 mV of gate amplitude (model bench). Fixed.
+   * - W4
+     - serious
+     - The model's Leeson estimate sat below the thermal floor (-145.0 against
+       -144.6 dBc/Hz at ff_hot_low_supply).
+     - Leeson's expression with the noise factor F from a 16 MHz .noise run at xg and
+       the flicker corner fc of the closed-loop core current; the model bench prints F,
+       fc and the floor and fails if the estimate lies below it.
+     - F 4.2 to 5.4 dB, fc 149 to 159 Hz, floor -147.8 to -144.4 dBc/Hz, phase_noise
+       -141.8 to -139.6 dBc/Hz, 4.8 to 6.0 dB above the floor. Fixed.
+   * - W5
+     - serious
+     - CI took 217 CPU-minutes of ngspice analysis with the faults' reruns on top, too
+       much for a two-core machine.
+     - Tolerances per deck, the kick released from the crystal's motional arm, shorter
+       transients with their states printed and guarded, interpolated duty readings, a
+       500 ns step for the benches with no crystal, and a cheap bench for the model's
+       test ratio under its fault (design notes, Benches and CI time). ``.ci/run``
+       prints the total with the faults' reruns.
+     - 91.4 CPU-minutes with the faults' reruns (fresh-clone run of 4f73dff, read by the
+       mended time report); «SECOND». Fixed.
+   * - W6
+     - minor
+     - README and datasheet gave the same run's currents 0.1 uA apart, the README spoke
+       of a rest current read before a kick that the supply bench does not have, and the
+       core-alone Rneg stood beside the whole-circuit one without its reason.
+     - The README holds the IP, its diagram, pins, results with their run and its two
+       commands; both documents take their figures from the one CI run; the core-alone
+       Rneg is given with the amplifier's input capacitance that its bench leaves out.
+       The CPU table and its narrative moved to the design notes.
+     - Reading of README and datasheet against values.csv of the run. Fixed.

@@ -9,17 +9,13 @@ TIME = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
 
 
 def run_folders(root):
-    # spec/BENCH/RUN/ under a configuration, or under one of its fault copies
-    for folder in sorted(root.glob("*/spec/*/*/")) + sorted(root.glob("*/faults/*/spec/*/*/")):
-        if folder.is_dir():
-            yield folder
-
-
-def label(folder, root):
-    parts = folder.relative_to(root).parts
-    if parts[1] == "faults":
-        return f"{parts[3]} (fault {parts[2]})"
-    return parts[2]
+    # spec/BENCH/RUN/ under a configuration, and under each of its faults' copies
+    for folder in sorted(root.glob("*/spec/*/*/")):
+        yield folder, folder.parent.name
+    for fault in sorted(root.glob("*/faults/*/")):
+        for spec in sorted(path for path in fault.rglob("spec") if path.is_dir()):
+            for folder in sorted(spec.glob("*/*/")):
+                yield folder, f"{folder.parent.name} (fault {fault.name})"
 
 
 def main(root="build/signoff"):
@@ -27,8 +23,9 @@ def main(root="build/signoff"):
     seconds = collections.Counter()
     runs = collections.Counter()
     lost = collections.Counter()
-    for folder in run_folders(root):
-        name = label(folder, root)
+    for folder, name in run_folders(root):
+        if not folder.is_dir():
+            continue
         runs[name] += 1
         found = []
         for log in folder.glob("*.log"):
