@@ -544,8 +544,10 @@ every corner, so the self-test finds a core that has lost most of its margin, no
 that only misses the rneg row. In the model the normal-mode Rneg is 2.7 times the
 test-mode one near the screen and 2.3 times at the nominal current (389 against 169
 ohm), because Rneg does not scale in proportion to the core's transconductance. On the
-transistors, the rneg bench with test high gives at least 90 ohm at every corner (own
-row rneg_test). The selftest bench's weak parts all fail:
+transistors, the rneg bench with test high gives 133.2 to 219.7 ohm over the corners,
+against 325.0 to 473.8 ohm with test low (own row rneg_test, at least 90 ohm), so the
+transistor circuit sits at 2.2 times the screen or more. The selftest bench's weak
+parts all fail:
 
 .. list-table::
    :header-rows: 1

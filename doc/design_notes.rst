@@ -464,7 +464,9 @@ reruns, which sit one folder deeper than the report looked.
      - 20
      - 62
 
-That is 5483 s, or 91.4 CPU-minutes, against 100. The run took 19 minutes of wall time; the selftest
+That is 5483 s, or 91.4 CPU-minutes, against 100. The fresh-clone run of commit dc9ff02,
+with the mended report and the same figures to the last digit, printed 5136 s (85.6
+CPU-minutes), so the same work varies by about 7% from run to run on this machine. The run took 19 minutes of wall time; the selftest
 bench, now about 6 minutes with its screen, runs no ngspice.
 
 Recorded attempts at missed rows

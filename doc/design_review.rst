@@ -328,7 +328,7 @@ Review of the built specification
        test ratio under its fault (design notes, Benches and CI time). ``.ci/run``
        prints the total with the faults' reruns.
      - 91.4 CPU-minutes with the faults' reruns (fresh-clone run of 4f73dff, read by the
-       mended time report); «SECOND». Fixed.
+       mended time report); 85.6 CPU-minutes as ``.ci/run`` printed it in the fresh-clone run of dc9ff02. Fixed.
    * - W6
      - minor
      - README and datasheet gave the same run's currents 0.1 uA apart, the README spoke

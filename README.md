@@ -104,9 +104,10 @@ noise_cut misses 20 dB and a release admits no open row. PICXO is therefore not 
 off for release; noise_cut stays pending with its best figure and four recorded
 attempts in the design notes.
 
-A whole `.ci/run`, the faults' reruns included, takes «CPU» CPU-minutes of ngspice
-analysis as it prints them (fresh-clone run of commit «CICOMMIT»); the design notes give
-each bench's share.
+A whole `.ci/run`, the faults' reruns included, took 85.6 CPU-minutes of ngspice
+analysis as it prints them, and 19 minutes of wall time on 8 cores (fresh-clone run of
+commit dc9ff02, 2026-12-25, whose figures equal those of the table); the design notes
+give each bench's share.
 
 ## Using it
 
