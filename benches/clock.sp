@@ -15,7 +15,7 @@ xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 tran 2n 18u 0 2n
 wrdata clk.txt v(clk)
 
-* supply current once the loop has taken up the oscillation, ibias included
+* supply current over the last 8 us, ibias included
 meas tran i_mean avg i(vdd) from=10u to=18u
 let idd_ua = -1e6 * i_mean
 echo "idd_ua = $&idd_ua"

@@ -373,6 +373,17 @@ the switch open 99.8 us after the edge (88.0 us after balance) and reads 0.075 m
 of commit 4f73dff the switch opens 68 to 119 us after the edge over 20 samples at four
 corners, the residual is 0.057 to 0.146 mV and the switch gate 0.14 mV at most.
 
+**The normal-mode current was read with the switch closed.** Printing the switch gate
+beside every reading showed it at 1.8 V and 1.6 V (closed) over 95 to 100 us at tt and
+ss_cold, where testmode read the normal-mode current for test_ratio: the hold after
+power-up was still running. The error is only the filter's residual, well under 0.1% of
+the current, but the reading did not stand in the state that the row names. The test
+edge now comes at 180 us, normal mode is read over 170 to 180 us and test mode over 330
+to 340 us, and switch_v, which two rows bound, is the gate's largest value over both
+readings. The switch opens 93 to 117 us after power-up (testmode, tt and ss_cold, four
+samples each, while designing), and test_ratio at ss_cold moved from 0.407 to 0.408 at
+most.
+
 **CI outgrew a two-core machine.** The fresh-clone run of commit 4d606fa took 217
 CPU-minutes of ngspice analysis, most of it in four whole-circuit transients at a 2 ns
 step (kick 3173 s, startup 2393 s, testedge 1907 s and clock 1522 s over their corners),

@@ -41,7 +41,9 @@ def main(root="build/signoff"):
         note = f"  ({lost[name]} without a time)" if lost[name] else ""
         print(f"{name:40s} {runs[name]:4d} runs {seconds[name]:9.1f} s{note}")
     total = sum(seconds.values())
-    print(f"total ngspice analysis, faults included: {total:.0f} s = {total / 60:.1f} CPU-minutes")
+    missing = sum(lost.values())
+    note = f" ({missing} runs without a time are not counted)" if missing else ""
+    print(f"total ngspice analysis, faults included: {total:.0f} s = {total / 60:.1f} CPU-minutes{note}")
     return 0
 
 

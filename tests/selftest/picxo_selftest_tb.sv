@@ -109,30 +109,16 @@ module picxo_selftest_tb;
     endcase
   endfunction
 
-  // The small-signal Rneg comes from the model's own network at the test-mode current
-  // and slope, so the printed figure follows any change in the model's defaults.
-  task automatic weak_rneg(input int part, output real test_ohm, output real normal_ohm);
-    real normal_re, test_re, im;
+  // The small-signal Rneg comes from the model's own network at the part's current and
+  // slope, so the printed figure follows any change in the model's defaults. Every weak
+  // part shares the good part's network, so its impedance task serves them all.
+  task automatic weak_rneg(input real i0_a, output real test_ohm, output real normal_ohm);
+    real re, im;
 
-    case (part)
-      WEAK_30: begin
-        weak_30_part.core_impedance(WEAK_30_I0_A / weak_30_part.N_UT_V, normal_re, im);
-        weak_30_part.core_impedance(weak_30_part.TEST_RATIO * WEAK_30_I0_A / weak_30_part.N_UT_TEST_V,
-                                    test_re, im);
-      end
-      WEAK_48: begin
-        weak_48_part.core_impedance(WEAK_48_I0_A / weak_48_part.N_UT_V, normal_re, im);
-        weak_48_part.core_impedance(weak_48_part.TEST_RATIO * WEAK_48_I0_A / weak_48_part.N_UT_TEST_V,
-                                    test_re, im);
-      end
-      default: begin
-        weak_55_part.core_impedance(WEAK_55_I0_A / weak_55_part.N_UT_V, normal_re, im);
-        weak_55_part.core_impedance(weak_55_part.TEST_RATIO * WEAK_55_I0_A / weak_55_part.N_UT_TEST_V,
-                                    test_re, im);
-      end
-    endcase
-    test_ohm   = -test_re;
-    normal_ohm = -normal_re;
+    good_part.core_impedance(good_part.TEST_RATIO * i0_a / good_part.N_UT_TEST_V, re, im);
+    test_ohm = -re;
+    good_part.core_impedance(i0_a / good_part.N_UT_V, re, im);
+    normal_ohm = -re;
   endtask
 
   // count and amplitudes for the report lines
@@ -228,7 +214,7 @@ module picxo_selftest_tb;
   // A weak part must start from its full normal-mode amplitude, so the run waits until
   // the amplitude has moved less than 0.1% over 1 ms. An amplitude that never settles
   // counts as a timeout.
-  task automatic expect_weak_fails(string name, int part);
+  task automatic expect_weak_fails(string name, int part, real i0_a);
     real test_ohm, normal_ohm, last_amp;
     int  timeouts;
     int  waits   = 0;
@@ -242,7 +228,7 @@ module picxo_selftest_tb;
       settled = last_amp > 0.0 && (selected_amp() - last_amp) ** 2 < (1.0e-3 * last_amp) ** 2;
     end
 
-    weak_rneg(part, test_ohm, normal_ohm);
+    weak_rneg(i0_a, test_ohm, normal_ohm);
     part_note = $sformatf(", small-signal Rneg %.1f ohm in test mode, %.1f ohm in normal mode",
                           test_ohm, normal_ohm);
     run_test(0, timeouts);
@@ -305,15 +291,15 @@ module picxo_selftest_tb;
 
     // weak cores, each ringing in normal mode since power-up and powered one run ahead
     supply_on[WEAK_48] = 1'b1;
-    expect_weak_fails("weak_core_30", WEAK_30);
+    expect_weak_fails("weak_core_30", WEAK_30, WEAK_30_I0_A);
     supply_on[WEAK_30] = 1'b0;
 
     supply_on[WEAK_55] = 1'b1;
-    expect_weak_fails("weak_core_48", WEAK_48);
+    expect_weak_fails("weak_core_48", WEAK_48, WEAK_48_I0_A);
     supply_on[WEAK_48] = 1'b0;
 
     supply_on[FAST] = 1'b1;
-    expect_weak_fails("weak_core_55", WEAK_55);
+    expect_weak_fails("weak_core_55", WEAK_55, WEAK_55_I0_A);
     supply_on[WEAK_55] = 1'b0;
 
     // frequency off by 2%, and doubled

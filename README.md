@@ -1,16 +1,18 @@
 # PICXO
 
 PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 radio. It
-draws about 57 uA from 1.6 to 1.95 V. The crystal hangs from the xg pin to ground, and a
-single NMOS in a Colpitts connection presents at least 300 ohm of negative resistance to
-its 60 ohm motional arm at every corner. A dc-coupled bias loop after Rohde senses the
-core's source current, holds it at about 14.4 uA through a resistor ratio from the
-host's 1 uA, and feeds the core's low-frequency noise back to the gate in antiphase. A
-peak detector reports the amplitude, a self-biased slicer gives the clock, and a
-five-leg mirror sets every current and drops the core to 0.4 times its current for the
-production self-test. A small synthesised block, picxo_selftest, runs that test on the
-tester's clock, and a real-number SystemVerilog model of the oscillator serves the
-chip's own simulations. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+draws about 57 uA from 1.6 to 1.95 V (57.4 uA at tt, supply bench of the run below). The
+crystal hangs from the xg pin to ground, and a single NMOS in a Colpitts connection
+presents at least 300 ohm of negative resistance to its 60 ohm motional arm at every
+corner. A dc-coupled bias loop after Rohde senses the core's source current, holds it at
+about 14.4 uA (14.35 uA at tt, operating point of the model bench in the same run)
+through a resistor ratio from the host's 1 uA, and feeds the core's low-frequency noise
+back to the gate in antiphase. A peak detector reports the amplitude, a self-biased
+slicer gives the clock, and a five-leg mirror sets every current and drops the core to
+0.4 times its current for the production self-test. A small synthesised block,
+picxo_selftest, runs that test on the tester's clock, and a real-number SystemVerilog
+model of the oscillator serves the chip's own simulations. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                      vdd
