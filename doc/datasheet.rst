@@ -259,9 +259,9 @@ its schematic alone.
      - extracted, test_edge_vgd
    * - Filter residual 150 us after a test edge, switch open
      - at most 1 (own)
-     - 0.057
-     - 0.086 to 0.112
-     - 0.146
+     - 0.059
+     - 0.086 to 0.115
+     - 0.138
      - mV
      - extracted, test_edge_residual and filter_residual_match
    * - Model amplitude error against the transistors
@@ -314,7 +314,7 @@ its schematic alone.
      -
      - flow, flow_violations
 
-Figures from the fresh-clone CI run of commit 4f73dff (``.ci/run``, which runs
+Figures from the fresh-clone CI run of commit 5616655 (``.ci/run``, which runs
 ``signoff run signoff/picxo.toml``, 2026-12-25), whose cells, benches, model and logic
 are those of this datasheet's tree, from its spec/table.md, values.csv and run logs.
 The clock bench averages the supply current over 10 to 18 us of its run, ibias
@@ -596,7 +596,7 @@ which sits in series with the motional arm, added to Rm's own 4kT Rm, over 4kT R
 the flicker corner of the core current with the bias loop closed, where a fit of a white
 and a 1/f part between 10 Hz and the spectrum's lowest point meets. Both come from .noise
 runs in the model bench. The thermal floor is the same expression with F = 1 and no
-flicker term. The table is the model bench of the fresh-clone CI run of commit 4f73dff;
+flicker term. The table is the model bench of the fresh-clone CI run of commit 5616655;
 the estimate sits 4.8 to 6.0 dB above the floor at every corner.
 
 .. list-table::

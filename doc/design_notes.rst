@@ -370,8 +370,8 @@ set of readings (benches/test_edge.inc). Each prints the switch gate where it re
 the hold time, and own rows bound the gate as hold_start does. At ss_cold, testhold puts
 the switch open 99.8 us after the edge (88.0 us after balance) and reads 0.075 mV with
 15 uV on the switch gate (single-corner run while designing). In the fresh-clone CI run
-of commit 4f73dff the switch opens 68 to 119 us after the edge over 20 samples at four
-corners, the residual is 0.057 to 0.146 mV and the switch gate 0.14 mV at most.
+of commit 5616655 the switch opens 68 to 119 us after the edge over 20 samples at four
+corners, the residual is 0.059 to 0.138 mV and the switch gate 0.22 mV at most.
 
 **The normal-mode current was read with the switch closed.** Printing the switch gate
 beside every reading showed it at 1.8 V and 1.6 V (closed) over 95 to 100 us at tt and
@@ -479,6 +479,18 @@ That is 5483 s, or 91.4 CPU-minutes, against 100. The fresh-clone run of commit 
 with the mended report and the same figures to the last digit, printed 5136 s (85.6
 CPU-minutes), so the same work varies by about 7% from run to run on this machine. The run took 19 minutes of wall time; the selftest
 bench, now about 6 minutes with its screen, runs no ngspice.
+
+**The CPU total depends on how many runs share the machine.** The fresh-clone run of
+commit 5616655 (2026-12-25, on the next session's machine, 8 cores, 40 minutes of wall
+time) printed 11672 s, 194.5 CPU-minutes, with every figure of the sign-off equal to
+dc9ff02's or within the mismatch draw; every bench took 1.5 to 2.4 times its former CPU
+time (kick 2612 s, startup 1402 s, testedge 1390 s, clock 1299 s). The same rneg run at
+tt, alone and with copies beside it, read 3.6 s of analysis alone, 3.7 s in two, 4.3 s
+in four and 5.9 s in eight: this machine's cores share what a run needs, and CPU time
+grows with the runs beside it. ``make signoff`` now gives ``signoff run`` two cores
+(SIGNOFF_JOBS), the count of the smallest machine CI may get, so the printed total is
+the work and not the crowding. At two runs at a time the whole run needs about an hour
+of wall time, within CI's 120 minutes.
 
 Recorded attempts at missed rows
 --------------------------------

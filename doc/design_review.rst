@@ -11,8 +11,8 @@ closed, on the first cut's schematic with estimated wire loads, except S3, which
 the model_start runs of ``make curves`` on the parameters of this tree's extracted core. The third quotes the
 release run of 2026-12-24 (``signoff run signoff/picxo.toml --release``), in which
 picxo_colpitts and picxo_bias_loop are simulated from their extracted layouts and the
-other blocks from their schematics. The fourth quotes the fresh-clone CI run of commit
-4f73dff (2026-12-25) on the same mix. A run named ``make review-*`` is a make target outside CI, and a row
+other blocks from their schematics. The fourth quotes the fresh-clone CI runs of commits
+4f73dff and 5616655 (2026-12-25) on the same mix, the later where a row names no run. A run named ``make review-*`` is a make target outside CI, and a row
 name is a row of ``signoff run``.
 
 First review
@@ -196,9 +196,9 @@ Review of the first cut
      - The second-stage NMOS of the amplifier moved to W/L 12 at l = 4 um, so o1 sits
        within 10 mV of n1, and the testmode bench raises test at 100 us, after the
        loop's power-up overshoot at ss_cold (design notes, Blocks).
-     - Row test_ratio, 20 samples a corner: 0.400 to 0.408 at tt, 0.399 to 0.407 at
-       ss_cold, 0.402 to 0.408 at ff_hot, 0.401 to 0.408 at ff_hot_low_supply
-       (extracted core). Second draw (seed 7) at ff_hot: 0.403 to 0.409 (schematic,
+     - Row test_ratio, 20 samples a corner: 0.400 to 0.408 at tt, 0.399 to 0.408 at
+       ss_cold, 0.401 to 0.408 at ff_hot, 0.401 to 0.408 at ff_hot_low_supply
+       (extracted core, CI run of 5616655). Second draw (seed 7) at ff_hot: 0.403 to 0.409 (schematic,
        testmode bench). Fixed.
    * - V3
      - major
@@ -296,8 +296,9 @@ Review of the built specification
        and bounded by own rows test_edge_switch and filter_switch_match. The comments
        and R2 and S2 give the measured hold.
      - The switch opens 68 to 119 us after the edge, 59 to 106 us past balance (testmode
-       and testhold, four corners, 20 samples). test_edge_residual 0.075 to 0.131 mV,
-       filter_residual_match 0.146 mV at most, switch gate 0.14 mV at most. Fixed.
+       and testhold, four corners, 20 samples). test_edge_residual 0.074 to 0.133 mV,
+       filter_residual_match 0.138 mV at most, switch gate 0.22 mV at most (CI run of
+       5616655). Fixed.
    * - W3
      - serious
      - The slicer's rest state rested on about one sigma of offset: chatter at rest,
@@ -328,7 +329,11 @@ Review of the built specification
        test ratio under its fault (design notes, Benches and CI time). ``.ci/run``
        prints the total with the faults' reruns.
      - 91.4 CPU-minutes with the faults' reruns (fresh-clone run of 4f73dff, read by the
-       mended time report); 85.6 CPU-minutes as ``.ci/run`` printed it in the fresh-clone run of dc9ff02. Fixed.
+       mended time report); 85.6 CPU-minutes as ``.ci/run`` printed it in the fresh-clone
+       run of dc9ff02. The run of 5616655 on this session's machine printed 194.5, since
+       eight ngspice runs at once take about 1.6 times their CPU time there; ``make
+       signoff`` now runs two at a time (design notes, Benches and CI time). Open until
+       a fresh-clone run prints 100 or less.
    * - W6
      - minor
      - README and datasheet gave the same run's currents 0.1 uA apart, the README spoke

@@ -47,7 +47,7 @@ the datasheet gives them with the test's sequence and the screen it makes.
 
 ## Results
 
-The table is the fresh-clone CI run of commit 4f73dff (`.ci/run`, which runs
+The table is the fresh-clone CI run of commit 5616655 (`.ci/run`, which runs
 `signoff run signoff/picxo.toml` among the rest, 2026-12-25), whose cells, benches, model
 and logic are those of this tree. picxo_colpitts and picxo_bias_loop are drawn, so every
 row simulates them from their extracted layouts; the mirror, detector and slicer are
@@ -60,7 +60,7 @@ Rows marked own are the project's, beside the specification's.
 |---|---|---|---|---|---|---|
 | rneg, negative resistance at 16 MHz, C0 included (ohm) | at least 300 | 391.3 | 473.8 | 328.2 | 325.0 | extracted core |
 | rneg_test (own), the same with test high (ohm) | at least 90 | 169.8 | 219.7 | 134.8 | 133.2 | extracted core |
-| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.400 to 0.408 | 0.399 to 0.407 | 0.401 to 0.408 | 0.401 to 0.408 | extracted core |
+| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.400 to 0.408 | 0.399 to 0.408 | 0.401 to 0.408 | 0.401 to 0.408 | extracted core |
 | supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.4 | | | | extracted core |
 | amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 525.1 | 550.0 | 491.8 | 483.9 | extracted core |
 | kick_settled (own), change over the last 10 us (%) | -1 to 1 | 0.21 | 0.24 | 0.10 | 0.05 | extracted core |
@@ -73,9 +73,9 @@ Rows marked own are the project's, beside the specification's.
 | phase_noise (stretch), Leeson at 1 kHz (dBc/Hz) | at most -130 | -140.8 | -141.8 | -139.7 | -139.6 | model |
 | detector_transfer (own) | 0.3 to 0.7 | 0.578 | 0.624 | 0.523 | 0.521 | extracted core |
 | test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.29 | 0.89 | 1.64 | 1.28 | extracted core |
-| test_edge_residual (own), 150 us after the edge (mV) | at most 1 | 0.098 | 0.075 | 0.131 | 0.089 | extracted core |
-| test_edge_switch (own), switch gate there (V) | at most 0.2 | 8.9e-5 | 4.7e-5 | 4.7e-5 | 5.8e-5 | extracted core |
-| filter_residual_match and filter_switch_match (own), 20 samples (mV, V) | at most 1, 0.2 | 0.112, 1.4e-4 | 0.083, 8.6e-5 | 0.146, 1.3e-4 | 0.098, 1.4e-4 | extracted core |
+| test_edge_residual (own), 150 us after the edge (mV) | at most 1 | 0.102 | 0.074 | 0.133 | 0.086 | extracted core |
+| test_edge_switch (own), switch gate there (V) | at most 0.2 | 8.5e-5 | 5.7e-5 | 4.7e-5 | 8.5e-5 | extracted core |
+| filter_residual_match and filter_switch_match (own), 20 samples (mV, V) | at most 1, 0.2 | 0.115, 1.3e-4 | 0.084, 9.9e-5 | 0.138, 9.3e-5 | 0.100, 2.2e-4 | extracted core |
 | hold_start_residual and hold_start_switch (own), four starts (mV, V) | at most 1, 0.2 | 0.087, 1.0e-4 | 0.124, 5.0e-5 | 0.115, 4.8e-5 | 0.080, 8.0e-5 | extracted core |
 | detector_zero_match (own), 20 samples (mV) | -20 to 20 | -5.0 to 5.9 | -5.0 to 5.9 | -5.1 to 5.9 | -5.1 to 5.9 | schematic |
 | detector_400_match (own), 20 samples | 0.3 to 0.7 | 0.471 to 0.497 | 0.510 to 0.538 | 0.428 to 0.453 | 0.428 to 0.454 | schematic |
@@ -106,10 +106,10 @@ noise_cut misses 20 dB and a release admits no open row. PICXO is therefore not 
 off for release; noise_cut stays pending with its best figure and four recorded
 attempts in the design notes.
 
-A whole `.ci/run`, the faults' reruns included, took 85.6 CPU-minutes of ngspice
-analysis as it prints them, and 19 minutes of wall time on 8 cores (fresh-clone run of
-commit dc9ff02, 2026-12-25, whose figures equal those of the table); the design notes
-give each bench's share.
+The same run printed 194.5 CPU-minutes of ngspice analysis, the faults' reruns included,
+against a budget of 100: on this machine a ngspice run takes about 1.6 times its CPU
+time when eight run at once, against 1.0 in pairs. `make signoff` now runs two at a
+time; the design notes give each bench's share and the figures behind the change.
 
 ## Using it
 
