@@ -77,7 +77,7 @@ xnn2 nmid cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xpu1 unbalb unbal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnu1 unbalb unbal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold: the switch stays closed after balance, 59 to 106 us in the testhold and
+* hold: the switch stays closed after balance, 60 to 98 us in the testhold and
 * testmode runs, so under 1 mV remains
 xph hold unbalb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.05 uA into 4 pF outlasts the loop's slew out of its power-up overshoot,
@@ -93,21 +93,35 @@ xns1 settleb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xps2 settle settleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xns2 settle settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* error amplifier, first stage: five-transistor OTA on a large-area LVT pair;
-* every device of it refers its flicker straight to the input, hence the area
-xpa1 n1 xs tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
-xpa2 o1 vreff tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=8 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2
-* LVT at W/L 8 keeps n1 and o1 low, so the pair stays saturated at xs = 0.23 V
-* (ff_hot, test)
-xna1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=20 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
-xna2 o1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=20 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+* error amplifier, first stage: five-transistor OTA on a large LVT pair. Its
+* bulk sits on vdd: on the tail, its gate capacitance carried the tail
+* current's noise into vreff. L = 1.5 keeps the capacitance it adds at xs
+* small enough for rneg at ff_hot_low_supply; the area keeps its flicker low.
+xpa1 n1 xs tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
+xpa2 o1 vreff tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
+* loads over 53 kohm of res_high_po each (gm R near 6 at tt): each load's
+* noise is then about the resistor's 4kT/R, a third of the undegenerated
+* load's; LVT at W/L 128 keeps n1 and o1 low, so the pair stays saturated at
+* xs = 0.23 V (ff_hot, test)
+xna1 n1 n1 sa vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
+xna2 o1 n1 sb vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
+* two 55 um units each, interleaved in one array (the layout's order)
+xrd1a sa ra vss sky130_fd_pr__res_high_po_0p69 l=55
+xrd1b ra vss vss sky130_fd_pr__res_high_po_0p69 l=55
+xrd2a sb rb vss sky130_fd_pr__res_high_po_0p69 l=55
+xrd2b rb vss vss sky130_fd_pr__res_high_po_0p69 l=55
 
-* second stage, output near either rail; W/L 12 at l=4 sets o1 at n1's level at
-* every corner, so the pair keeps its headroom at xs = 0.23 V in test mode
-xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* second stage, output near either rail. Undegenerated, so its sink current
+* grows steeply with o1 under a test edge or a kick (over 53 kohm it could not
+* pull vctl down in test mode). W/L 2 at l = 4 puts o1 at n1's level at the fast
+* corners, where the pair's headroom at xs = 0.23 V (test) is least, and below
+* it elsewhere; xs settles within 2 mV of vreff at every corner and mode
+* (nominal devices)
+xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * compensation: integrator with its zero at 14 kHz, twice the Rg pole, and
-* Rz setting the crossover near 70 kHz
+* Rz setting the crossover near 70 kHz (89 to 102 kHz with the pair and loads
+* of the noise redesign, loop bench, extracted core)
 * Rz in res_high_po: res_xhigh_po on this dc-floating node stalls the op
 xrz o1 zc vss sky130_fd_pr__res_high_po_0p35 l=214
 xcc1 zc vctl sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8

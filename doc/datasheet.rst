@@ -654,7 +654,7 @@ the clock is then steady within 40 to 59 us of ibias (``make review-startup``).
 
 **test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
 CMOS input to the mirror's switches and must not float. After a test edge the
-fast-settle switch stays closed 59 to 106 us past the window comparator's balance, and
+fast-settle switch stays closed 60 to 98 us past the window comparator's balance, and
 150 us after the edge the filtered reference is within 1 mV of its new value with the
 switch open (own rows test_edge_residual and filter_residual_match). While the crystal
 rings, M1's gate-drain voltage stays below 1.95 V through the edge (own row
@@ -693,7 +693,7 @@ detector):
 Layout
 ------
 
-picxo_colpitts (140.3 by 155.0 um) and picxo_bias_loop (462.9 by 221.8 um) are drawn by
+picxo_colpitts (140.3 by 155.0 um) and picxo_bias_loop (467.1 by 222.4 um) are drawn by
 the Magic scripts under layout/ and pass DRC and LVS in their own sign-off
 configurations. The mirror, detector and slicer are not drawn yet. The pictures are
 generated from the GDS by ``tools/layout_png.py``.

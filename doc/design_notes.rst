@@ -89,7 +89,9 @@ block may not.
 **The amplifier's input pair loads xs.** In the third noise attempt the pair grew to
 2560 um2 a side, and rneg fell from 384 to 279 ohm at tt: at 16 MHz the pair presents
 3.4 pF at xs (a separate AC run of the bias loop, 3.0 to 3.7 pF over the corners), which
-adds to C2. The C2 MIM is now 2.2 pF, so that the two make 5.6 pF together.
+adds to C2. The C2 MIM is now 2.2 pF, so that the two make 5.6 pF together. The pair of
+the noise redesign (1280/1.5 a side, bulk on vdd) presents 2.8 to 3.3 pF
+(``make review-xg``, schematic), and C2 was left as it is.
 
 **The pair ran out of headroom in test mode at ff_hot.** With xs at 0.23 V, the
 first-stage loads at W/L 8 (standard threshold) left the pair in triode, and xs settled
@@ -138,8 +140,10 @@ follow.
 at ff_hot because xs settled 6 mV above vref in test mode. The second-stage NMOS was
 LVT at l = 1 um against the loads' l = 20 um, so o1 sat 50 mV above n1 to carry the
 same current density, and in test mode (tail at 0.55 V) that left the o1 side of the pair
-only 0.1 V across it (testmode bench, ff_hot). It is W/L 12 at l = 4 um now, and o1 sits
-within 10 mV of n1 at every corner. The same runs showed that at ss_cold the loop was
+only 0.1 V across it (testmode bench, ff_hot). It was W/L 12 at l = 4 um, and o1 sat
+within 10 mV of n1 at every corner; since the noise redesign it is 8/4, undegenerated, sized so
+that o1 meets n1 at the fast corners, where the pair's headroom is least (noise_cut,
+attempts 7 and 8). The same runs showed that at ss_cold the loop was
 still recovering from its power-up overshoot when normal mode was read at 55 to 60 us,
 which put xs 24 mV above vref and the ratio low (0.391 to 0.398). The bench now raises
 test at 100 us. The ratio is then 0.402 to 0.409 over 20 samples at each of the four
@@ -235,7 +239,31 @@ schematic shows no diode there either, so LVS compares like with like.
 mostly the n-well junction of the 2 x 2560 um2 pair, against an estimate of 20 fF. With
 the extra routing at xg and xs, the whole circuit's rneg at ff_hot_low_supply falls from
 302.9 ohm on the schematic to 271.0 ohm on the extracted core (rneg bench, old slicer),
-and the kicked amplitude at ss_cold from 557 to 506 mV (kick bench).
+and the kicked amplitude at ss_cold from 557 to 506 mV (kick bench). Since the noise
+redesign the pair's well sits on vdd, so that junction no longer loads the tail.
+
+**The bias loop redrawn for the quieter amplifier.** The pair is sixteen units of four
+20 um fingers a side, in four rows of A B B A A B B A (rows 1 and 4) and B A A B B A A B
+(rows 2 and 3) with a dummy finger at each end, in an n-well on vdd with a tap line
+between rows. The loads' sources are now two nets (sa, sb), so A and B can't share a
+strip: the A units take rows 1 and 4, the B units rows 2 and 3, a common centroid by
+rows. The degeneration is one res_high_po_0p69 array of six 55 um units, dummy, xrd1,
+xrd2, xrd2, xrd1, dummy, each pair joined at its top. The
+dummies of the pair (channel on tail, bulk on vdd) and of the loads (channel on sa or
+sb) have their three channel terminals on one net, so LVS leaves them out as it does the
+resistor dummies; the extracted netlist keeps them, with their capacitance.
+
+**Too many tracks between the amplifier rows.** The first redraw had eleven tracks in
+each channel between the rows (every net of both sides in every channel), which put the
+tap lines 30.8 um apart: DRC found 38 pair fingers more than 15 um from an n-tap
+(LU.3). Each channel now holds only the nets of the rows on either side (eight tracks
+and the tap), and a B row's gates land on n1's track in the channel above, among the
+strip tracks; the taps stand 29.2 um apart.
+
+**Dummy pads strapped short of their contact.** The metal1 straps from the resistor
+dummies' pads to the guard ring stopped at the ring contact's centre, so DRC found the
+contact without metal1 enclosure (m1.4, m1.5, met1.4). The straps now run 0.145 um past
+it.
 
 **The hold released the filter while the loop was still slewing.** The hold_start bench
 found a residual of 2.7 to 4.1 mV between the filtered and unfiltered vref at ss_cold
@@ -525,4 +553,61 @@ noise_cut (at least 20 dB at 1 kHz)
   Rs alone limits the cut to about 23.5 dB at tt with Rg at 10 Mohm, so the loads must
   come down to a few percent of the noise. That needs either loads in strong inversion,
   which the low input level in test mode at ff_hot does not leave room for, or a larger
-  Rg, which costs start-up time. The row stays pending with its best figure.
+  Rg, which costs start-up time. The row stayed pending with its best figure until the
+  amplifier was redesigned for noise (attempts 5 to 8).
+
+  The redesign was worked out on scratch copies of the bias loop, with the loopnoise and
+  rneg benches and a share run like ``make review-noise-shares`` at ff_hot_low_supply
+  (schematic, one corner a run unless named). On the former amplifier that corner closed
+  at 1.49 pA/rtHz (cut 16.5 dB): the loads 45% of the power, mostly thermal, since their
+  gm (76 uS) stood above the pair's (60 uS, moderate inversion); Rs 22%; the pair 18%;
+  and about 15% from the tail current's noise (xpb1, xpb0 and the ib_amp leg). That last
+  part reached vreff through the pair's gate capacitance to its bulk, which sat on the
+  tail: the 50 pF filter is a high impedance at 1 kHz. 1 uF on vreff, or the bulk on vdd,
+  took it away.
+
+  Attempt 5 (ff_hot_low_supply): the pair's bulk on vdd. The coupling went, but the
+  pair's capacitance at xs, now to a fixed rail, took rneg (359.5 ohm for the former
+  amplifier on the schematic): 219 ohm at 1280/4, 321 at 640/4, 359 at 480/4, 332 at
+  1280/2, 369 at 960/2 and 370.6 at 1280/1.5, whose area still keeps the pair's flicker
+  low. A regular-threshold pair needs 0.5 V more gate drive and puts the tail at vdd at
+  ss_cold; it was dropped. 640/4 with its bulk back on the tail kept rneg (368 ohm) but
+  cut only 19.8 dB.
+
+  Attempt 6 (ff_hot_low_supply and ff_hot, test): the loads degenerated with
+  res_high_po, whose thermal noise .noise does model. With the second stage left as it
+  was, o1 no longer sat at n1's level and xs settled 7 mV or more off vref in test mode:
+  the second stage must be a scaled copy of a degenerated load. The pair also needs its
+  Vds above vdsat in test mode at ff_hot (xs near 0.24 V), which bounds the drop across
+  the degeneration. With 130 um units the cut was 21.0 dB at ff_hot_low_supply, 21.1 at
+  ff_hot, 21.6 at tt and 21.9 at ss_cold, phase margin 71 to 73 degrees.
+
+  Attempt 7 (every corner, extracted core): pair 1280/1.5 with its bulk on vdd, loads
+  256/2 LVT over 110 um of res_high_po_0p69 each (53 kohm, gm R near 6 at tt), the second
+  stage 384/2 over 73 um, tail, Rz and Cc as they were. The schematic cut was 20.96 dB at
+  ff_hot_low_supply (closed 0.89 pA/rtHz, so the aim of 0.85 is not reached there), and
+  on the extracted core 20.92 to 21.84 dB with rneg at 353.4 ohm or more and phase margin
+  74.4 degrees or more (a whole ``signoff run`` of the redrawn layout on a scratch copy).
+  The same run showed the degenerated second stage too weak to pull vctl down: in test
+  mode o1 can rise only about 80 mV above n1 before the o1 side of the pair leaves
+  saturation, and over 34 kohm that buys 2.3 uA more sink current. After a test edge vctl
+  reached its low 22 us after the edge instead of 6 us, so test_edge_vgd peaked at the end
+  of its window at ff_hot and ff_hot_low_supply and the bench refused the reading; after
+  a kick the envelope settled with a 48 us time constant at tt (4 us before), and the
+  model bench's fit over its 20 us read 9.9% of model error.
+
+  Attempt 8, kept: the second stage undegenerated, 8/4 LVT. A sweep of its size on the
+  schematic (operating points, normal and test mode, four corners) showed that an
+  undegenerated device cannot follow n1 across corners: o1 minus n1 spans about 90 mV from
+  ff_hot to ss_cold at any size. Where o1 sits above n1 in test mode at the fast corners,
+  the pair leaves saturation and xs settles 6 to 116 mV off vreff (W/L 0.75 to 1.5);
+  where it sits below, the offset stays small, since the first stage keeps its gain.
+  W/L 2 puts o1 at n1 at the fast corners and up to 92 mV below it at ss_cold, with xs
+  within 2 mV of vreff at every corner and mode (nominal devices); 48/4 put o1 130 to
+  190 mV low and xs 26 mV off at ff_hot_low_supply in test mode. With 8/4, testedge reads
+  the gate-drain peak 24 and 28 us after the edge at ff_hot and ff_hot_low_supply (1.63
+  and 1.27 V), the kick envelope's time constant at tt is 17.8 us and the model error
+  0.40%, phase margin 80.8 degrees and the cut 21.0 dB at ff_hot_low_supply (extracted
+  core, single-corner runs). Rs is now about 60% of the closed-loop noise and the pair
+  about 28% (share table in the design review), so a further cut needs a quieter Rs or
+  more pair area, which costs rneg. Figures of the whole run are in the datasheet.

@@ -2,8 +2,8 @@
 
 # device sizes: type, finger width, length, fingers. Fingers wider than about
 # 26 um put the middle of a diffusion over 15 um from its tap (LU.2, LU.3).
-set size(pair)  {pfet_01v8_lvt 20 8 2}     ;# unit of xpa1, xpa2: eight each
-set size(load)  {nfet_01v8_lvt 20 20 2}    ;# unit of xna1, xna2: four each
+set size(pair)  {pfet_01v8_lvt 20 1.5 4}   ;# unit of xpa1, xpa2: sixteen each
+set size(load)  {nfet_01v8_lvt 16 2 4}     ;# unit of xna1, xna2: four each
 set size(cpair) {pfet_01v8_lvt 10 4 2}     ;# unit of xpc1, xpc2: two each
 set size(cload) {nfet_01v8_lvt 5 10 2}     ;# xnc1 to xnc4
 set size(xpi0)  {pfet_01v8_lvt 9.5 20 1}
@@ -15,7 +15,7 @@ set size(xpb2)  {pfet_01v8_lvt 4 2 12}
 set size(xpb3)  {pfet_01v8_lvt 10 10 2}
 set size(xpb4)  {pfet_01v8_lvt 6 10 2}
 set size(xpb5)  {pfet_01v8_lvt 6 10 2}
-set size(xna7)  {nfet_01v8_lvt 6 4 8}
+set size(xna7)  {nfet_01v8_lvt 4 4 2}
 set size(xnb0)  {nfet_01v8 2 4 1}
 set size(xnh)   {nfet_01v8 1 20 1}
 set size(xnsw)  {nfet_01v8 0.42 1 1}
@@ -33,21 +33,25 @@ set size(xph)   {pfet_01v8 1 0.15 1}
 set size(xps1)  {pfet_01v8 0.42 0.5 1}
 set size(xps2)  {pfet_01v8 0.42 0.15 1}
 set size(rz)    {res_high_po_0p35 0.35 214}
+set size(rd)    {res_high_po_0p69 0.69 55 6}  ;# xrd1, xrd2: two units each, a dummy at each end
 set size(cf)    {28.8 6 5}                  ;# MIM unit side, columns, rows
 set size(cc)    {28.8 6 6}
 set size(ch)    {22.5 2 2}
 
 # common-centroid orders, bottom row first; D is a dummy finger
-set order(pair) {{D A B B A D} {D B A A B D} {D B A A B D} {D A B B A D}}
-set order(load) {{D A B D} {D B A D} {D B A D} {D A B D}}
+set order(pair) {{D A B B A A B B A D} {D B A A B B A A B D} {D B A A B B A A B D} {D A B B A A B B A D}}
+# the loads' sources differ, so A and B take whole rows: A in rows 1 and 4, B in 2 and 3
+set order(load) {{D A A D} {D B B D} {D B B D} {D A A D}}
+# degeneration units, left to right: dummy, xrd1, xrd2, xrd2, xrd1, dummy
+set order(rd) {D A B B A D}
 set order(cpair) {D A B B A D}
 set order(cload) {D C3 C1 C2 C4 D}
 
 # vertical metal3 lines, one for each net, left of the devices
-set spine_nets {vss vdd xs iref vref ib_amp vctl tail vreff o1 n1 cmpa cmpb nb ctail
+set spine_nets {vss vdd xs iref vref ib_amp vctl tail vreff o1 n1 sa sb cmpa cmpb nb ctail
     unbal unbalb hold settleb settle}
 set ports {xs vref vctl iref ib_amp vdd vss}
-set x0 31.0
+set x0 35.2
 set pitch 0.8
 
 # helpers
@@ -143,9 +147,9 @@ proc sdn {name k chan net} {
 }
 
 # gate bar of fingers f0..f1 up to its track
-proc gup {name f chan net} {
+proc gup {name f chan net {part up}} {
     set x [fx $name $f]
-    set y [land $chan up $net $x]
+    set y [land $chan $part $net $x]
     set t [ytop $name]
     rect metal1 [expr {$x - 0.13}] [expr {$t + 0.205}] [expr {$x + 0.13}] [expr {$y + 0.2}]
 }
@@ -192,6 +196,8 @@ proc wire {name strips gates below above} {
         }
         if {[has $above up $net]} {
             gup $name $f0 $above $net
+        } elseif {!$tied && [has $above down $net]} {
+            gup $name $f0 $above $net down
         } elseif {!$tied} {
             error "gate $net of $name fingers $f0..$f has no connection"
         }
@@ -341,28 +347,37 @@ lassign $size(pair) - wp
 lassign $size(load) - wl
 set hp [expr {max($wp, $wl)}]
 set pairmap {A {xs n1 tail} B {vreff o1 tail} D {tail tail tail}}
-set loadmap {A {n1 n1 vss} B {n1 o1 vss} D {vss vss vss}}
+set loadmap(A) {A {n1 n1 sa} D {sa sa sa}}
+set loadmap(B) {B {n1 o1 sb} D {sb sb sb}}
+# a B row's gates (n1) go up to the down track of the channel above; nine
+# tracks at most keep every pair finger within 15 um of a tap (LU.3)
+set amp_down(0) {tail n1 o1 vss vdd sa sb}
+set amp_down(1) {tail n1 o1 vss vdd sb}
+set amp_down(2) {tail n1 o1 vss vdd sb}
+set amp_down(3) {tail n1 o1 vss vdd sa}
 set xa [expr {$x0 + 4.0}]
 
-set ytop [chan amp0 2.0 {} {tail n1 o1 vss}]
+set ytop [chan amp0 2.0 {} $amp_down(0)]
 set yamp [expr {$ytop + 3.0}]
 set y $yamp
 foreach i {1 2 3 4} {
     set yr($i) $y
     if {$i < 4} {
-        set y [expr {[chan amp$i [expr {$y + $hp + 0.6}] {xs vreff} {tail n1 o1 vss} 1] + 0.6}]
+        set y [expr {[chan amp$i [expr {$y + $hp + 0.6}] {xs vreff} $amp_down($i) 1] + 0.6}]
     }
 }
 set yamptop [expr {$yr(4) + $hp}]
 set ytop [chan amp4 [expr {$yamptop + 3.2}] {xs vreff} {ctail da db vss cmpa cmpb}]
 foreach i {1 2 3 4} {
     set below amp[expr {$i - 1}]
+    set lorder [lindex $order(load) [expr {$i - 1}]]
+    set side [expr {"A" in $lorder ? "A" : "B"}]
     set xe [cc_row pair$i $size(pair) [lindex $order(pair) [expr {$i - 1}]] $pairmap $xa $yr($i) $below amp$i]
     set xb [expr {$xe + 6.5}]
-    set xbe [cc_row load$i $size(load) [lindex $order(load) [expr {$i - 1}]] $loadmap $xb $yr($i) $below amp$i]
+    set xbe [cc_row load$i $size(load) $lorder $loadmap($side) $xb $yr($i) $below amp$i]
 }
 
-# pair in its own well on tail, with a substrate ring outside
+# pair in its own well on vdd, with a substrate ring outside
 ring n [expr {$xa - 1.2}] [expr {$yamp - 1.2}] [expr {$xe + 1.2}] [expr {$yamptop + 1.2}]
 rect nwell [expr {$xa - 1.6}] [expr {$yamp - 1.6}] [expr {$xe + 1.6}] [expr {$yamptop + 1.6}]
 ring p [expr {$xa - 2.4}] [expr {$yamp - 2.4}] [expr {$xe + 2.4}] [expr {$yamptop + 2.4}]
@@ -371,13 +386,88 @@ foreach i {1 2 3} {
     set y [dict get $track(amp$i) tap]
     tapline n [expr {$xa - 1.2}] [expr {$xe + 1.2}] $y
     tapline p [expr {$xb - 1.2}] [expr {$xbe + 1.2}] $y
-    land amp$i down tail [expr {$xa - 1.2}]
-    land amp$i down tail [expr {$xe + 1.2}]
+    land amp$i down vdd [expr {$xa - 1.2}]
+    land amp$i down vdd [expr {$xe + 1.2}]
     land amp$i down vss [expr {$xa - 2.4}]
     land amp$i down vss [expr {$xe + 2.4}]
     land amp$i down vss [expr {$xb - 1.2}]
     land amp$i down vss [expr {$xbe + 1.2}]
 }
+
+# res_high_po array centred at cx cy in its generated guard ring
+proc res_array {name size cx cy} {
+    global rarr
+    lassign $size type w l nx
+    set def [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nx $nx viagl 100 viagr 100]
+    getcell $def child 0 0 parent [um $cx] [um $cy]
+    identify $name
+    set rarr($name) [dict create cx $cx cy $cy p [expr {$w + 0.48}] nx $nx l $l]
+}
+proc rget2 {name key} { global rarr; return [dict get $rarr($name) $key] }
+# x of unit j, y of a pad's centre, y of the ring's tap line, x of a ring side
+proc rux {name j} {
+    return [expr {[rget2 $name cx] + ($j - ([rget2 $name nx] - 1) / 2.0) * [rget2 $name p]}]
+}
+proc rpy {name end} {
+    set s [expr {$end eq "top" ? 1 : -1}]
+    return [expr {[rget2 $name cy] + $s * ([rget2 $name l] / 2.0 + 1.0)}]
+}
+proc rry {name end} {
+    set s [expr {$end eq "top" ? 1 : -1}]
+    return [expr {[rget2 $name cy] + $s * ([rget2 $name l] / 2.0 + 2.645)}]
+}
+proc rrx {name end} {
+    set s [expr {$end eq "right" ? 1 : -1}]
+    return [expr {[rget2 $name cx] + $s * (([rget2 $name nx] - 1) / 2.0 * [rget2 $name p] + 0.91)}]
+}
+# bottom pad of unit j down to a track of the channel below
+proc rdown {name j chan net} {
+    set x [rux $name $j]
+    set y [land $chan down $net $x]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [rpy $name bottom]
+}
+# pad of unit j onto the ring's tap line (vss)
+proc rtap {name j end} {
+    set x [rux $name $j]
+    set yr [rry $name $end]
+    rect metal1 [expr {$x - 0.3}] [expr {min($yr, [rpy $name $end]) - 0.145}] \
+        [expr {$x + 0.3}] [expr {max($yr, [rpy $name $end]) + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$yr - 0.085}] [expr {$x + 0.085}] [expr {$yr + 0.085}]
+}
+# top pads of units a and b joined on metal2 at height h over the ring
+proc rlink {name a b h net} {
+    set y [expr {[rry $name top] + $h}]
+    foreach j [list $a $b] {
+        set x [rux $name $j]
+        set yp [rpy $name top]
+        rect via1 [expr {$x - 0.13}] [expr {$yp - 0.6}] [expr {$x + 0.13}] [expr {$yp + 0.6}]
+        rect metal2 [expr {$x - 0.25}] [expr {$yp - 0.7}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    rect metal2 [expr {[rux $name $a] - 0.25}] [expr {$y - 0.25}] [expr {[rux $name $b] + 0.25}] [expr {$y + 0.25}]
+    box [um [rux $name $a]] [um [expr {$y - 0.2}]] [um [expr {[rux $name $a] + 0.4}]] [um [expr {$y + 0.2}]]
+    label $net FreeSans 0.2um 0 0 0 c metal2
+}
+
+# load degeneration right of the loads: xrd1 on the outer units, xrd2 on the
+# inner ones, each two units joined at the top; dummies on vss at both ends
+lassign $size(rd) - w l nx
+set cxr [expr {$xbe + 1.2 + 3.0 + ($nx - 1) / 2.0 * ($w + 0.48) + 0.91}]
+set cyr [expr {$yamp - 1.2 + $l / 2.0 + 2.645}]
+res_array rd $size(rd) $cxr $cyr
+rdown rd 1 amp0 sa
+rdown rd 2 amp0 sb
+rdown rd 3 amp0 vss
+rdown rd 4 amp0 vss
+rlink rd 2 3 0.8 rb
+rlink rd 1 4 1.8 ra
+foreach j {0 5} {
+    rtap rd $j top
+    rtap rd $j bottom
+}
+rdn [rrx rd left] [rry rd bottom] amp0 vss
+rdn [rrx rd right] [rry rd bottom] amp0 vss
+
+set xrde [expr {[rrx rd right] + 0.2}]
 
 # comparator pair in its own well on ctail, its diodes and copies beside it
 lassign $size(cpair) - wc
@@ -435,7 +525,7 @@ set x [expr {$xa + 0.57}]
 foreach {d strips gate} {
     xnn1 {unbal nmid} cmpa  xnn2 {nmid vss} cmpb  xnu1 {unbalb vss} unbal
     xns1 {settleb vss} hold  xns2 {settle vss} settleb  xnb0 {nb vss} nb
-    xnh {hold vss} nb  xna7 {vss vctl vss vctl vss vctl vss vctl vss} o1
+    xnh {hold vss} nb  xna7 {vss vctl vss} o1
 } {
     set x [expr {[single $d $x $y5 $strips $gate c45 c5 vss] + 2.0 + 0.57}]
 }
@@ -519,7 +609,7 @@ rect metal4 $xl [expr {$yhb + 1.0}] $xha [expr {$yhb + 1.6}]
 
 # Rz beside the transistors, o1 at its foot, zc at its head
 lassign $size(rz) type w l
-set xr [expr {max($xbe, $xde, $x4e, $x6e) + 6.0}]
+set xr [expr {max($xrde, $xde, $x4e, $x6e) + 6.0}]
 set yrz [expr {[ty amp0 down o1] - 0.6 + $l / 2.0 + 1.05}]
 set def [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l viagl 100]
 getcell $def child 0 0 parent [um $xr] [um $yrz]
@@ -561,7 +651,7 @@ foreach net $ports {
 }
 
 # probe labels on the first track of each inner net
-foreach net {vreff fmid settle settleb hold unbal unbalb cmpa cmpb da db ctail tail n1 o1 nb nmid} {
+foreach net {vreff fmid settle settleb hold unbal unbalb cmpa cmpb da db ctail tail n1 o1 sa sb nb nmid} {
     foreach key [lsort [array names landing *,$net]] {
         lassign [split $key ,] chan part
         set y [ty $chan $part $net]
