@@ -77,7 +77,7 @@ xnn2 nmid cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xpu1 unbalb unbal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnu1 unbalb unbal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold: the switch stays closed after balance, 60 to 98 us in the testhold and
+* hold: the switch stays closed after balance, 63 to 105 us in the testhold and
 * testmode runs, so under 1 mV remains
 xph hold unbalb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.05 uA into 4 pF outlasts the loop's slew out of its power-up overshoot,

@@ -5,7 +5,7 @@ PICXO is a 16 MHz crystal oscillator for the frequency reference of a low-power 
 SKY130. The crystal hangs from one pin (xg) to ground, and a single NMOS in a Colpitts
 connection presents at least 300 ohm of negative resistance to its 60 ohm motional arm
 at every corner, so a crystal five times worse than nominal still starts. The core runs
-from about 14.4 uA and the whole macro from about 57 uA at 1.8 V. A peak detector reports
+from about 14.4 uA and the whole macro from about 58 uA at 1.8 V. A peak detector reports
 the amplitude on two pins, a self-biased slicer gives a CMOS clock, and a test pin drops
 the core to 0.4 times its current for the production self-test, which a small
 synthesised block runs on the tester's 1 MHz clock.
@@ -21,10 +21,12 @@ Rg of 10 Mohm until the source voltage equals the drop of Iref (about ten times 
 host's current) across Rref. I0 is therefore Iref times Rref over Rs, 14.1 to 14.5 uA over the corners (operating point of the model bench). Because the loop holds the
 mean current, the amplitude settles where M1's large-signal transconductance falls to
 the critical value of the tank, and the loop also feeds the core's low-frequency noise
-back to the gate in antiphase. A low-pass filter on the reference keeps the
+back to the gate in antiphase. The amplifier's large pair and degenerated loads keep
+its own noise low, so the loop cuts the core's current noise at 1 kHz by 21.0 to 21.9 dB
+(row noise_cut). A low-pass filter on the reference keeps the
 amplifier's reference quiet, and a window comparator closes a switch across it while
 the reference is moving (power-up, a late ibias, each test edge), so the current
-is within 1.3% of its held value 30 us after the supply ramp at tt and at the fast
+is within 0.7% of its held value 30 us after the supply ramp at tt and at the fast
 corners (startup bench, extracted); at ss_cold it overshoots and comes back over the
 next 50 us (see Start-up).
 
@@ -140,60 +142,60 @@ its schematic alone.
      - Source
    * - Negative resistance at 16 MHz, C0 included
      - at least 300
-     - 325.0
-     - 391.3
-     - 473.8
+     - 353.7
+     - 410.9
+     - 464.3
      - ohm
      - extracted, rneg
    * - Negative resistance at 16 MHz, test high
      - at least 90 (own)
-     - 133.2
-     - 169.8
-     - 219.7
+     - 154.3
+     - 186.9
+     - 223.1
      - ohm
      - extracted, rneg_test
    * - Test-mode over normal core current, 20 mismatch samples a corner
      - 0.36 to 0.44
-     - 0.399
-     - 0.400 to 0.408
-     - 0.408
+     - 0.393
+     - 0.398 to 0.405
+     - 0.415
      -
      - extracted, test_ratio
    * - Peak gate amplitude, Q 1,000 crystal after a kick
      - 200 to 600
-     - 483.9
-     - 525.1
-     - 550.0
+     - 543.2
+     - 574.8
+     - 584.6
      - mV
      - extracted, amplitude
    * - Change of that amplitude over its last 10 us
      - -1 to 1 (own)
-     - 0.05
-     - 0.21
-     - 0.24
+     - 0.22
+     - 0.31
+     - 0.33
      - %
      - extracted, kick_settled
    * - Supply current, oscillating, clk into 50 fF
      - at most 60 at tt
-     - 54.3
-     - 57.4
-     - 60.4
+     - 54.9
+     - 57.9
+     - 60.8
      - uA
      - extracted, supply_current (tt) and clock bench
    * - Phase margin of the bias loop
      - at least 55
-     - 77.0
-     - 78.5
-     - 78.9
+     - 80.8
+     - 81.4
+     - 81.7
      - deg
      - extracted, phase_margin
    * - Noise cut at 1 kHz, .noise estimate
      - at least 20
-     - 16.5
-     - 17.9
-     - 19.2
+     - 21.0
+     - 21.6
+     - 21.9
      - dB
-     - extracted, noise_cut, missed
+     - extracted, noise_cut
    * - Clock cycles in 16 us, Q 50,000 crystal
      - 254 to 258
      - 255
@@ -210,23 +212,23 @@ its schematic alone.
      - extracted, clock_test
    * - clk duty cycle, normal and test mode
      -
-     - 49.2
-     - 52.0 to 52.1
-     - 52.4
+     - 48.9
+     - 51.7 to 52.2
+     - 52.3
      - %
      - extracted, clock bench
    * - Start-up, 1 us supply ramp to a steady clock, Q 1,000 crystal
      - at most 100
-     - 40.9
-     - 40.9
-     - 51.2
+     - 29.8
+     - 29.8
+     - 35.8
      - us
      - extracted, startup
    * - amp minus amp_ref over the peak gate amplitude
      - 0.3 to 0.7 (own)
-     - 0.521
-     - 0.578
-     - 0.624
+     - 0.545
+     - 0.590
+     - 0.622
      -
      - extracted, detector_transfer
    * - amp minus amp_ref with no signal, 20 mismatch samples
@@ -252,30 +254,30 @@ its schematic alone.
      - schematic, slicer_rest_idd
    * - M1 gate-drain voltage after a test edge
      - at most 1.95 (own)
-     - 0.89
-     - 1.29
-     - 1.64
+     - 0.88
+     - 1.28
+     - 1.63
      - V
      - extracted, test_edge_vgd
    * - Filter residual 150 us after a test edge, switch open
      - at most 1 (own)
-     - 0.059
-     - 0.086 to 0.115
-     - 0.138
+     - 0.072
+     - 0.098 to 0.112
+     - 0.148
      - mV
      - extracted, test_edge_residual and filter_residual_match
    * - Model amplitude error against the transistors
      - at most 10
-     - 2.0
-     - 2.9
-     - 2.9
+     - 0.4
+     - 0.4
+     - 1.7
      - %
      - model, model_amplitude
    * - Phase noise at 1 kHz, Leeson estimate
      - at most -130 (stretch)
-     - -141.8
-     - -140.8
-     - -139.6
+     - -142.0
+     - -141.4
+     - -140.5
      - dBc/Hz
      - model, phase_noise
    * - Self-test bench, failed checks in Icarus and Verilator
@@ -314,13 +316,13 @@ its schematic alone.
      -
      - flow, flow_violations
 
-Figures from the fresh-clone CI run of commit 5616655 (``.ci/run``, which runs
-``signoff run signoff/picxo.toml``, 2026-12-25), whose cells, benches, model and logic
-are those of this datasheet's tree, from its spec/table.md, values.csv and run logs.
-The clock bench averages the supply current over 10 to 18 us of its run, ibias
-included. The specification bounds the supply current at tt only; it is 60.4 uA at
-ff_hot. The row noise_cut is the only figure that misses its limit; it is on the
-pending list with four recorded attempts (see Unmet figures).
+Figures from the release run of commit 023ac3e (``signoff run --release`` on each
+configuration, 2026-12-25), whose cells, benches, model and logic are those of this
+datasheet's tree (later commits change documents and comments only), from its
+spec/table.md, values.csv and run logs. picxo, picxo_colpitts and picxo_bias_loop each
+ended SIGNOFF PASS. The clock bench averages the supply current over 10 to 18 us of its
+run, ibias included. The specification bounds the supply current at tt only; it is
+60.8 uA at ff_hot. Every row meets its limit (see Unmet figures).
 
 Supply current
 --------------
@@ -337,27 +339,27 @@ The macro's whole supply current, ibias included, in each state:
      - ff_hot_low_supply
      - Source
    * - oscillating, normal mode (uA)
-     - 57.4
-     - 54.3
-     - 60.4
-     - 57.6
+     - 57.9
+     - 54.9
+     - 60.8
+     - 58.0
      - extracted, clock bench
    * - oscillating, test mode (uA)
      - 42.2
      - 39.7
-     - 45.0
-     - 42.5
+     - 45.3
+     - 42.6
      - extracted, clock bench with test high
    * - at rest, normal mode (uA)
      - 56.9
-     - 53.7
+     - 53.9
      - 59.0
      - 57.0
      - extracted, operating point of the model bench
    * - at rest, test mode (uA)
      - 41.8
      - 39.5
-     - 43.7
+     - 43.6
      - 41.9
      - extracted, operating point of the model bench
 
@@ -383,39 +385,38 @@ the model bench's operating point:
      - ff_hot
      - ff_hot_low_supply
    * - I0 at 30 us (uA)
-     - 14.53
-     - 9.74
-     - 14.64
-     - 14.46
+     - 14.42
+     - 10.07
+     - 14.60
+     - 14.41
    * - I0 over 60 to 70 us (uA)
-     - 14.69
-     - 15.13
-     - 14.96
-     - 14.80
+     - 14.78
+     - 14.81
+     - 14.98
+     - 14.75
    * - held I0, model bench operating point (uA)
-     - 14.35
-     - 14.10
+     - 14.34
+     - 14.08
      - 14.52
      - 14.31
 
-At ss_cold the loop is still coming out of its power-up overshoot at 60 to 70 us, 7%
+At ss_cold the loop is still coming out of its power-up overshoot at 60 to 70 us, 5%
 above its held current. While the crystal builds up, the mean current also runs a few
 percent above the held value at the other corners.
 
 The self-biased slicer rests with clk low and starts toggling once the gate amplitude
 passes its designed offset (11.6 mV at tt, 9.3 to 21.4 mV over the corners, model
-bench). With the Q 1,000 crystal of the startup bench, the clock is steady 40.9 to
-51.2 us after the ramp (extracted, startup row). A late ibias (50 us after the supply)
+bench). With the Q 1,000 crystal of the startup bench, the clock is steady 29.8 to
+35.8 us after the ramp (extracted, startup row). A late ibias (50 us after the supply)
 gave a steady clock 40.3 to 59.0 us after ibias (extracted, ``make review-startup``,
-run with the slicer as it was before its rest offset was raised, and not run again
-since; at ff_hot_low_supply that run stops at the end of ibias's ramp with "timestep too
+run with the slicer as it was before its rest offset was raised and with the bias loop
+before its redesign for noise, and not run again since; at ff_hot_low_supply that run stops at the end of ibias's ramp with "timestep too
 small", and the figure there is from the same deck with a 1 ns maximum step, see the
 design notes).
 
 The production crystal, at Q 50,000, is too slow for a transistor run. The model, on
-parameters from each corner's block runs (``make curves``, bench model_start, run before
-the slicer's rest offset was raised and not run again since, so the first clk edges
-below come a little early), gives:
+parameters from each corner's block runs (``make curves``, bench model_start, on the
+circuits of commit 023ac3e), gives:
 
 .. list-table::
    :header-rows: 1
@@ -426,35 +427,35 @@ below come a little early), gives:
      - ff_hot
      - ff_hot_low_supply
    * - first clk edge, normal mode (ms)
-     - 1.50
-     - 1.16
-     - 1.95
-     - 1.98
+     - 1.61
+     - 1.35
+     - 1.94
+     - 2.05
    * - 90% of the final amplitude, normal mode (ms)
-     - 4.02
-     - 3.57
-     - 4.51
-     - 4.54
+     - 3.87
+     - 3.60
+     - 4.14
+     - 4.25
    * - final gate amplitude, normal mode (mV)
-     - 563
-     - 588
-     - 525
-     - 517
+     - 601
+     - 568
+     - 608
+     - 578
    * - first clk edge, test mode (ms)
-     - 4.50
-     - 3.02
-     - 6.79
-     - 6.99
+     - 4.70
+     - 3.58
+     - 6.15
+     - 6.57
    * - 90% of the final amplitude, test mode (ms)
-     - 8.31
-     - 6.25
-     - 11.18
-     - 11.40
+     - 7.73
+     - 6.43
+     - 9.24
+     - 9.62
    * - final gate amplitude, test mode (mV)
-     - 209
-     - 225
-     - 188
-     - 184
+     - 224
+     - 215
+     - 222
+     - 213
 
 .. image:: picxo_startup.png
 
@@ -596,8 +597,8 @@ which sits in series with the motional arm, added to Rm's own 4kT Rm, over 4kT R
 the flicker corner of the core current with the bias loop closed, where a fit of a white
 and a 1/f part between 10 Hz and the spectrum's lowest point meets. Both come from .noise
 runs in the model bench. The thermal floor is the same expression with F = 1 and no
-flicker term. The table is the model bench of the fresh-clone CI run of commit 5616655;
-the estimate sits 4.8 to 6.0 dB above the floor at every corner.
+flicker term. The table is the model bench of the release run of commit 023ac3e;
+the estimate sits 4.8 to 5.5 dB above the floor at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -608,35 +609,35 @@ the estimate sits 4.8 to 6.0 dB above the floor at every corner.
      - ff_hot
      - ff_hot_low_supply
    * - noise factor F (dB)
-     - 4.76
-     - 5.38
-     - 4.22
-     - 4.20
+     - 4.87
+     - 5.01
+     - 4.66
+     - 4.47
    * - flicker corner f_c (Hz)
-     - 157
-     - 159
-     - 153
-     - 149
+     - 95
+     - 124
+     - 90
+     - 91
    * - power in the crystal (uW)
-     - 0.89
-     - 1.02
-     - 0.74
-     - 0.71
+     - 1.00
+     - 0.95
+     - 0.97
+     - 0.88
    * - loaded Q
-     - 39,700
-     - 39,700
-     - 38,800
-     - 38,600
+     - 38,900
+     - 39,600
+     - 37,700
+     - 37,900
    * - thermal floor at 1 kHz (dBc/Hz)
-     - -146.1
-     - -147.8
-     - -144.6
-     - -144.4
+     - -146.7
+     - -147.6
+     - -145.8
+     - -145.3
    * - phase noise at 1 kHz, estimate (dBc/Hz)
-     - -140.8
-     - -141.8
-     - -139.7
-     - -139.6
+     - -141.4
+     - -142.0
+     - -140.7
+     - -140.5
 
 Integration
 -----------
@@ -650,18 +651,19 @@ are not needed, because C1 and C2 are on chip, and the macro has no frequency tr
 **ibias.** Drive 1.0 uA into ibias from the host's reference. The pin is the gate and
 drain of an NMOS diode to vss, so the source must reach one gate-source voltage above
 ground. Every current in the macro scales with it. ibias may arrive after the supply;
-the clock is then steady within 40 to 59 us of ibias (``make review-startup``).
+the clock was steady within 40 to 59 us of ibias (``make review-startup``, run before
+the bias loop's redesign for noise, see Start-up).
 
 **test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
 CMOS input to the mirror's switches and must not float. After a test edge the
-fast-settle switch stays closed 60 to 98 us past the window comparator's balance, and
+fast-settle switch stays closed 63 to 105 us past the window comparator's balance, and
 150 us after the edge the filtered reference is within 1 mV of its new value with the
 switch open (own rows test_edge_residual and filter_residual_match). While the crystal
 rings, M1's gate-drain voltage stays below 1.95 V through the edge (own row
 test_edge_vgd).
 
 **clk.** clk drives at most 50 fF. It rests low while the crystal is still, and its duty
-cycle is 49.2 to 52.4% with the production crystal (clock bench, both modes).
+cycle is 48.9 to 52.3% with the production crystal (clock bench, both modes).
 
 **amp and amp_ref.** Read the difference with a high-impedance input (a comparator or an
 ADC buffer); amp minus amp_ref is 0.52 to 0.62 of the peak gate amplitude.
@@ -705,9 +707,7 @@ generated from the GDS by ``tools/layout_png.py``.
 Unmet figures
 -------------
 
-The noise cut of the bias loop at 1 kHz (core current noise with the loop opened over
-closed) is 16.5 to 19.2 dB against the specification's 20 dB. The amplifier's NMOS loads
-and Rs carry most of the closed-loop noise; four attempts (design notes, "Recorded
-attempts at missed rows") raised it from -7.4 dB but not to 20 dB without losing phase
-margin or start-up time. The Leeson estimate of -139.6 dBc/Hz or better at 1 kHz leaves wide room
-against its -130 dBc/Hz goal all the same.
+None: every row meets its limit in the release run of commit 023ac3e. The noise cut of
+the bias loop, pending until that commit, is met by the amplifier's redesign for noise;
+its eight recorded attempts are in the design notes ("Recorded attempts at missed rows")
+and the share of each device in the closed-loop noise is in the design review.

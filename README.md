@@ -1,11 +1,11 @@
 # PICXO
 
 PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 radio. It
-draws about 57 uA from 1.6 to 1.95 V (57.4 uA at tt, supply bench of the run below). The
+draws about 58 uA from 1.6 to 1.95 V (57.9 uA at tt, supply bench of the run below). The
 crystal hangs from the xg pin to ground, and a single NMOS in a Colpitts connection
 presents at least 300 ohm of negative resistance to its 60 ohm motional arm at every
 corner. A dc-coupled bias loop after Rohde senses the core's source current, holds it at
-about 14.4 uA (14.35 uA at tt, operating point of the model bench in the same run)
+about 14.4 uA (14.34 uA at tt, operating point of the model bench in the same run)
 through a resistor ratio from the host's 1 uA, and feeds the core's low-frequency noise
 back to the gate in antiphase. A peak detector reports the amplitude, a self-biased
 slicer gives the clock, and a five-leg mirror sets every current and drops the core to
@@ -40,16 +40,16 @@ model of the oscillator serves the chip's own simulations. The datasheet is
 | test | input | CMOS | high: core at 0.4 times its current |
 | clk | output | CMOS | 16 MHz clock into at most 50 fF, low while the crystal is still |
 | amp | output | analog | peak-follower output |
-| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.52 to 0.62 of the peak gate amplitude (row detector_transfer) |
+| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.55 to 0.62 of the peak gate amplitude (row detector_transfer) |
 
 The self-test block has its own pins (tck, rst_n, start, clk_xo, test_mode, done, pass);
 the datasheet gives them with the test's sequence and the screen it makes.
 
 ## Results
 
-The table is the fresh-clone CI run of commit 5616655 (`.ci/run`, which runs
-`signoff run signoff/picxo.toml` among the rest, 2026-12-25), whose cells, benches, model
-and logic are those of this tree. picxo_colpitts and picxo_bias_loop are drawn, so every
+The table is the release run of commit 023ac3e (`signoff run --release` on each of the
+three configurations, 2026-12-25), whose cells, benches, model and logic are those of this
+tree; later commits change documents and comments only. picxo_colpitts and picxo_bias_loop are drawn, so every
 row simulates them from their extracted layouts; the mirror, detector and slicer are
 simulated from their schematics with estimated wire loads. "Extracted core" below means
 exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives),
@@ -58,30 +58,30 @@ Rows marked own are the project's, beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | Source |
 |---|---|---|---|---|---|---|
-| rneg, negative resistance at 16 MHz, C0 included (ohm) | at least 300 | 391.3 | 473.8 | 328.2 | 325.0 | extracted core |
-| rneg_test (own), the same with test high (ohm) | at least 90 | 169.8 | 219.7 | 134.8 | 133.2 | extracted core |
-| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.400 to 0.408 | 0.399 to 0.408 | 0.401 to 0.408 | 0.401 to 0.408 | extracted core |
-| supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.4 | | | | extracted core |
-| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 525.1 | 550.0 | 491.8 | 483.9 | extracted core |
-| kick_settled (own), change over the last 10 us (%) | -1 to 1 | 0.21 | 0.24 | 0.10 | 0.05 | extracted core |
-| phase_margin of the bias loop (deg) | at least 55 | 78.5 | 78.9 | 77.2 | 77.0 | extracted core |
-| noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 17.9 | 19.2 | 16.6 | 16.5 | extracted core, missed |
+| rneg, negative resistance at 16 MHz, C0 included (ohm) | at least 300 | 410.9 | 464.3 | 366.1 | 353.7 | extracted core |
+| rneg_test (own), the same with test high (ohm) | at least 90 | 186.9 | 223.1 | 160.1 | 154.3 | extracted core |
+| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.398 to 0.405 | 0.398 to 0.405 | 0.398 to 0.407 | 0.393 to 0.415 | extracted core |
+| supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.9 | | | | extracted core |
+| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 574.8 | 543.2 | 584.6 | 552.2 | extracted core |
+| kick_settled (own), change over the last 10 us (%) | -1 to 1 | 0.31 | 0.33 | 0.30 | 0.22 | extracted core |
+| phase_margin of the bias loop (deg) | at least 55 | 81.4 | 81.7 | 81.0 | 80.8 | extracted core |
+| noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 21.6 | 21.9 | 21.1 | 21.0 | extracted core |
 | clock_tt and clock, cycles in 16 us | 254 to 258 | 255 | 255 | 255 | 255 | extracted core |
 | clock_test (own), cycles in 16 us, test high | 254 to 258 | 255 | 255 | 255 | 255 | extracted core |
-| startup, supply ramp to a steady clock (us) | at most 100 | 40.9 | 46.8 | 47.7 | 51.2 | extracted core |
-| model_amplitude, model against transistors (%) | at most 10 | 2.90 | 2.68 | 2.31 | 1.98 | model, extracted core |
-| phase_noise (stretch), Leeson at 1 kHz (dBc/Hz) | at most -130 | -140.8 | -141.8 | -139.7 | -139.6 | model |
-| detector_transfer (own) | 0.3 to 0.7 | 0.578 | 0.624 | 0.523 | 0.521 | extracted core |
-| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.29 | 0.89 | 1.64 | 1.28 | extracted core |
-| test_edge_residual (own), 150 us after the edge (mV) | at most 1 | 0.102 | 0.074 | 0.133 | 0.086 | extracted core |
-| test_edge_switch (own), switch gate there (V) | at most 0.2 | 8.5e-5 | 5.7e-5 | 4.7e-5 | 8.5e-5 | extracted core |
-| filter_residual_match and filter_switch_match (own), 20 samples (mV, V) | at most 1, 0.2 | 0.115, 1.3e-4 | 0.084, 9.9e-5 | 0.138, 9.3e-5 | 0.100, 2.2e-4 | extracted core |
-| hold_start_residual and hold_start_switch (own), four starts (mV, V) | at most 1, 0.2 | 0.087, 1.0e-4 | 0.124, 5.0e-5 | 0.115, 4.8e-5 | 0.080, 8.0e-5 | extracted core |
+| startup, supply ramp to a steady clock (us) | at most 100 | 29.8 | 35.3 | 31.7 | 35.8 | extracted core |
+| model_amplitude, model against transistors (%) | at most 10 | 0.40 | 0.88 | 0.45 | 1.68 | model, extracted core |
+| phase_noise (stretch), Leeson at 1 kHz (dBc/Hz) | at most -130 | -141.4 | -142.0 | -140.7 | -140.5 | model |
+| detector_transfer (own) | 0.3 to 0.7 | 0.590 | 0.622 | 0.551 | 0.545 | extracted core |
+| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.28 | 0.88 | 1.63 | 1.27 | extracted core |
+| test_edge_residual (own), 150 us after the edge (mV) | at most 1 | 0.102 | 0.080 | 0.138 | 0.073 | extracted core |
+| test_edge_switch (own), switch gate there (V) | at most 0.2 | 1.8e-4 | 3.8e-5 | 4.7e-5 | 1.0e-4 | extracted core |
+| filter_residual_match and filter_switch_match (own), 20 samples (mV, V) | at most 1, 0.2 | 0.112, 2.3e-4 | 0.081, 9.6e-5 | 0.148, 2.6e-4 | 0.100, 1.6e-4 | extracted core |
+| hold_start_residual and hold_start_switch (own), four starts (mV, V) | at most 1, 0.2 | 0.084, 1.2e-4 | 0.062, 8.2e-5 | 0.113, 7.9e-5 | 0.076, 1.2e-4 | extracted core |
 | detector_zero_match (own), 20 samples (mV) | -20 to 20 | -5.0 to 5.9 | -5.0 to 5.9 | -5.1 to 5.9 | -5.1 to 5.9 | schematic |
 | detector_400_match (own), 20 samples | 0.3 to 0.7 | 0.471 to 0.497 | 0.510 to 0.538 | 0.428 to 0.453 | 0.428 to 0.454 | schematic |
 | slicer_rest rows (own), 20 samples: clk edges, clk level (V), current (uA) | 0, at most 0.2, at most 15 | 0, 1.3e-7, 12.7 | 0, 5.8e-8, 12.0 | 0, 7.1e-7, 13.3 | 0, 5.4e-7, 12.3 | schematic |
 | slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 49.6 to 52.1 | 48.2 to 50.9 | 48.8 to 51.6 | 46.9 to 50.2 | schematic |
-| model_test_ratio (own), test-mode ratio the model is given | 0.36 to 0.44 | 0.405 | 0.405 | 0.406 | 0.405 | extracted core, operating points |
+| model_test_ratio (own), test-mode ratio the model is given | 0.36 to 0.44 | 0.403 | 0.403 | 0.405 | 0.410 | extracted core, operating points |
 | selftest_bench, failed checks in Icarus and Verilator | 0 | 0 | | | | RTL around the model |
 | selftest_screen (own), smallest passing test-mode Rneg (ohm) | at least 55 | 60.2 | | | | RTL around the model |
 | selftest_reset, outputs unknown after reset | 0 | 0 | | | | RTL, Icarus |
@@ -89,27 +89,23 @@ Rows marked own are the project's, beside the specification's.
 | flow_violations | 0 | 0 | | | | sky130hd flow |
 
 The slicer_rest_settle row (ripple of the self-biased stage at rest) reads 0.0004 mV at
-most. picxo ends SIGNOFF OPEN with noise_cut alone on the pending list;
-picxo_colpitts and picxo_bias_loop end SIGNOFF PASS, with DRC, LVS, the core's own
-negative resistance and the amplifier's dc gain (81.1 to 82.6 dB). The core's negative
-resistance alone, with its bias set by dc sources, is 466.2 to 588.7 ohm (worst at
-ff_hot_low_supply). That bench leaves out the error amplifier's input capacitance at xs
-(3.0 to 3.7 pF at 16 MHz), which adds to C2 in the whole circuit and accounts for most
-of the difference from rneg's 325.0 ohm. The four planted faults are each caught:
-Rref wired with half its units (row rneg), a mirror leg left on in test mode (row
-model_test_ratio), a count window of 15 tck periods in the self-test (row
-selftest_bench) and M1's p-well left untied in the layout (LVS).
+most. picxo, picxo_colpitts and picxo_bias_loop each end SIGNOFF PASS in that run, with
+DRC, LVS, the core's own negative resistance and the amplifier's dc gain (72.0 to
+73.1 dB) in the two drawn blocks: PICXO is signed off for release, and `signoff/pending`
+is empty. The core's negative resistance alone, with its bias set by dc sources, is 466.2
+to 588.7 ohm (worst at ff_hot_low_supply). That bench leaves out the error amplifier's
+input capacitance at xs (2.8 to 3.3 pF at 16 MHz, `make review-xg` on the schematic),
+which adds to C2 in the whole circuit and accounts for most of the difference from
+rneg's 353.7 ohm. The four planted faults are each caught: Rref wired with half its units
+(row rneg), a mirror leg left on in test mode (row model_test_ratio), a count window of 15
+tck periods in the self-test (row selftest_bench) and M1's p-well left untied in the
+layout (LVS).
 
-The last release run (`signoff run --release`, commit e3ef1ea, 2026-12-24) gave
-SIGNOFF PASS for picxo_colpitts and picxo_bias_loop and SIGNOFF FAIL for picxo, because
-noise_cut misses 20 dB and a release admits no open row. PICXO is therefore not signed
-off for release; noise_cut stays pending with its best figure and four recorded
-attempts in the design notes.
-
-The same run printed 194.5 CPU-minutes of ngspice analysis, the faults' reruns included,
-against a budget of 100: on this machine a ngspice run takes about 1.6 times its CPU
-time when eight run at once, against 1.0 in pairs. `make signoff` now runs two at a
-time; the design notes give each bench's share and the figures behind the change.
+A whole `.ci/run` is held to 100 CPU-minutes of ngspice analysis, the faults' reruns
+included, and prints its total. The fresh-clone CI run of commit 5616655 printed 194.5:
+on this machine a ngspice run takes about 1.6 times its CPU time when eight run at once,
+against 1.0 in pairs, so `make signoff` now runs two at a time. The design notes give
+each bench's share.
 
 ## Using it
 
