@@ -23,14 +23,10 @@ build/gds/%.gds: layout/%.tcl
 	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	cp build/magic/$*/$*.gds $@
 
-# whole sign-off of every configuration; a failed one fails the target after the rest have
-# run. Two ngspice runs at a time: with more at once on a shared machine each run's CPU
-# time grows (design notes, Benches and CI time), and CI's budget counts CPU time.
-SIGNOFF_JOBS ?= 2
-
+# whole sign-off of every configuration; a failed one fails the target after the rest have run
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  signoff run $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -515,10 +515,13 @@ dc9ff02's or within the mismatch draw; every bench took 1.5 to 2.4 times its for
 time (kick 2612 s, startup 1402 s, testedge 1390 s, clock 1299 s). The same rneg run at
 tt, alone and with copies beside it, read 3.6 s of analysis alone, 3.7 s in two, 4.3 s
 in four and 5.9 s in eight: this machine's cores share what a run needs, and CPU time
-grows with the runs beside it. ``make signoff`` now gives ``signoff run`` two cores
-(SIGNOFF_JOBS), the count of the smallest machine CI may get, so the printed total is
-the work and not the crowding. At two runs at a time the whole run needs about an hour
-of wall time, within CI's 120 minutes.
+grows with the runs beside it. ``make signoff`` was then given two cores for a run
+(commit 70c6523), but the long benches did not get cheaper: in the fresh-clone run of
+commit 8e81625 at two runs at a time, the supply bench took 183.4 s against 184.3 s at
+eight, and rneg 6.4 to 10.1 s a run against 7.9 s. The machine, not the crowding,
+doubles the time, so the two-core limit was taken back (it would have kept CI near its
+120 minutes of wall time). The 100 CPU-minute budget is unmet on this machine, where
+``.ci/run`` prints the total of each run, and the benches must be cut to meet it.
 
 Recorded attempts at missed rows
 --------------------------------

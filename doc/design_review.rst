@@ -331,10 +331,10 @@ Review of the built specification
        prints the total with the faults' reruns.
      - 91.4 CPU-minutes with the faults' reruns (fresh-clone run of 4f73dff, read by the
        mended time report); 85.6 CPU-minutes as ``.ci/run`` printed it in the fresh-clone
-       run of dc9ff02. The run of 5616655 on this session's machine printed 194.5, since
-       eight ngspice runs at once take about 1.6 times their CPU time there; ``make
-       signoff`` now runs two at a time (design notes, Benches and CI time). Open until
-       a fresh-clone run prints 100 or less.
+       run of dc9ff02. The run of 5616655 on this session's machine printed 194.5: every bench takes 1.5 to
+       2.4 times its former CPU time there, with two runs at a time as with eight
+       (design notes, Benches and CI time). Open: unmet on this machine until the
+       benches are cut.
    * - W6
      - minor
      - README and datasheet gave the same run's currents 0.1 uA apart, the README spoke

@@ -101,11 +101,12 @@ rneg's 353.7 ohm. The four planted faults are each caught: Rref wired with half 
 tck periods in the self-test (row selftest_bench) and M1's p-well left untied in the
 layout (LVS).
 
-A whole `.ci/run` is held to 100 CPU-minutes of ngspice analysis, the faults' reruns
-included, and prints its total. The fresh-clone CI run of commit 5616655 printed 194.5:
-on this machine a ngspice run takes about 1.6 times its CPU time when eight run at once,
-against 1.0 in pairs, so `make signoff` now runs two at a time. The design notes give
-each bench's share.
+A whole `.ci/run` should take at most 100 CPU-minutes of ngspice analysis, the faults'
+reruns included; it prints its total. On this session's machine it does not: the
+fresh-clone CI run of commit 5616655 printed 194.5 CPU-minutes for the work that printed
+85.6 on the previous machine, and every bench took 1.5 to 2.4 times its former time
+whether two or eight runs shared the machine. The budget is unmet here and stays open
+until the benches are cut; the design notes give each bench's share.
 
 ## Using it
 
