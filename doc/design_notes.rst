@@ -521,7 +521,12 @@ commit 8e81625 at two runs at a time, the supply bench took 183.4 s against 184.
 eight, and rneg 6.4 to 10.1 s a run against 7.9 s. The machine, not the crowding,
 doubles the time, so the two-core limit was taken back (it would have kept CI near its
 120 minutes of wall time). The 100 CPU-minute budget is unmet on this machine, where
-``.ci/run`` prints the total of each run, and the benches must be cut to meet it.
+``.ci/run`` prints the total of each run: the fresh-clone run of commit 4e7c5cb, on the
+circuits of the release run, printed 16519 s (275.3 CPU-minutes, 48 minutes of wall time
+on 8 cores), with kick 3576 s, startup 2418 s, testedge 2130 s, clock 1825 s, testmode
+1599 s and model 1381 s; the redrawn bias loop's larger extracted netlist adds about 40%
+to the transient benches. The benches must be cut to meet it; the row stands on the
+pending list.
 
 Recorded attempts at missed rows
 --------------------------------

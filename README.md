@@ -91,8 +91,8 @@ Rows marked own are the project's, beside the specification's.
 The slicer_rest_settle row (ripple of the self-biased stage at rest) reads 0.0004 mV at
 most. picxo, picxo_colpitts and picxo_bias_loop each end SIGNOFF PASS in that run, with
 DRC, LVS, the core's own negative resistance and the amplifier's dc gain (72.0 to
-73.1 dB) in the two drawn blocks: PICXO is signed off for release, and `signoff/pending`
-is empty. The core's negative resistance alone, with its bias set by dc sources, is 466.2
+73.1 dB) in the two drawn blocks: PICXO is signed off for release; `signoff/pending` holds
+only the project's own row for CI's CPU budget (below). The core's negative resistance alone, with its bias set by dc sources, is 466.2
 to 588.7 ohm (worst at ff_hot_low_supply). That bench leaves out the error amplifier's
 input capacitance at xs (2.8 to 3.3 pF at 16 MHz, `make review-xg` on the schematic),
 which adds to C2 in the whole circuit and accounts for most of the difference from
@@ -105,8 +105,11 @@ A whole `.ci/run` should take at most 100 CPU-minutes of ngspice analysis, the f
 reruns included; it prints its total. On this session's machine it does not: the
 fresh-clone CI run of commit 5616655 printed 194.5 CPU-minutes for the work that printed
 85.6 on the previous machine, and every bench took 1.5 to 2.4 times its former time
-whether two or eight runs shared the machine. The budget is unmet here and stays open
-until the benches are cut; the design notes give each bench's share.
+whether two or eight runs shared the machine. The fresh-clone CI run of commit 4e7c5cb,
+on the circuits of the release run, printed 275.3 CPU-minutes in 48 minutes of wall time
+(kick 3576 s, startup 2418 s, testedge 2130 s, clock 1825 s): the redrawn bias loop's
+larger extracted netlist adds about 40%. The budget is unmet and stands on the pending
+list until the benches are cut; the design notes give each bench's share.
 
 ## Using it
 
