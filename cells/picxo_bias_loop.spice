@@ -100,9 +100,9 @@ xns2 settle settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xpa1 n1 xs tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
 xpa2 o1 vreff tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
 * loads over 53 kohm of res_high_po each (gm R near 6 at tt): each load's
-* noise is then about the resistor's 4kT/R, a third of the undegenerated
-* load's; LVT at W/L 128 keeps n1 and o1 low, so the pair stays saturated at
-* xs = 0.23 V (ff_hot, test)
+* noise is then about the resistor's 4kT/R, by estimate a third of the
+* undegenerated load's; LVT at W/L 128 keeps n1 low, so the pair stays
+* saturated at xs = 0.23 V (ff_hot, test)
 xna1 n1 n1 sa vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 xna2 o1 n1 sb vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 * two 55 um units each, interleaved in one array (the layout's order)
@@ -115,13 +115,12 @@ xrd2b rb vss vss sky130_fd_pr__res_high_po_0p69 l=55
 * grows steeply with o1 under a test edge or a kick (over 53 kohm it could not
 * pull vctl down in test mode). W/L 2 at l = 4 puts o1 at n1's level at the fast
 * corners, where the pair's headroom at xs = 0.23 V (test) is least, and below
-* it elsewhere; xs settles within 2 mV of vreff at every corner and mode
-* (nominal devices)
+* it elsewhere; xs settles within 2.1 mV of vreff at every corner and mode
+* (operating points, schematic, nominal devices)
 xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * compensation: integrator with its zero at 14 kHz, twice the Rg pole, and
-* Rz setting the crossover near 70 kHz (89 to 102 kHz with the pair and loads
-* of the noise redesign, loop bench, extracted core)
+* Rz setting the crossover, 89 to 102 kHz (loop bench, extracted core)
 * Rz in res_high_po: res_xhigh_po on this dc-floating node stalls the op
 xrz o1 zc vss sky130_fd_pr__res_high_po_0p35 l=214
 xcc1 zc vctl sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8

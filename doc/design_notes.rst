@@ -615,7 +615,7 @@ noise_cut (at least 20 dB at 1 kHz)
   190 mV low and xs 26 mV off at ff_hot_low_supply in test mode. With 8/4, testedge reads
   the gate-drain peak 24 and 28 us after the edge at ff_hot and ff_hot_low_supply (1.63
   and 1.27 V), the kick envelope's time constant at tt is 17.8 us and the model error
-  0.40%, phase margin 80.8 degrees and the cut 21.0 dB at ff_hot_low_supply (extracted
-  core, single-corner runs). Rs is now about 60% of the closed-loop noise and the pair
+  0.40% (extracted core, single-corner runs); phase margin 80.8 degrees and the cut 21.0 dB
+  at ff_hot_low_supply (extracted core, release run of commit 023ac3e). Rs is now about 60% of the closed-loop noise and the pair
   about 28% (share table in the design review), so a further cut needs a quieter Rs or
   more pair area, which costs rneg. Figures of the whole run are in the datasheet.

@@ -42,8 +42,6 @@ set size(ch)    {22.5 2 2}
 set order(pair) {{D A B B A A B B A D} {D B A A B B A A B D} {D B A A B B A A B D} {D A B B A A B B A D}}
 # the loads' sources differ, so A and B take whole rows: A in rows 1 and 4, B in 2 and 3
 set order(load) {{D A A D} {D B B D} {D B B D} {D A A D}}
-# degeneration units, left to right: dummy, xrd1, xrd2, xrd2, xrd1, dummy
-set order(rd) {D A B B A D}
 set order(cpair) {D A B B A D}
 set order(cload) {D C3 C1 C2 C4 D}
 

@@ -94,7 +94,8 @@ DRC, LVS, the core's own negative resistance and the amplifier's dc gain (72.0 t
 73.1 dB) in the two drawn blocks: PICXO is signed off for release; `signoff/pending` holds
 only the project's own row for CI's CPU budget (below). The core's negative resistance alone, with its bias set by dc sources, is 466.2
 to 588.7 ohm (worst at ff_hot_low_supply). That bench leaves out the error amplifier's
-input capacitance at xs (2.8 to 3.3 pF at 16 MHz, `make review-xg` on the schematic),
+input capacitance at xs (2.8 to 3.3 pF at 16 MHz, the xg_load bench of `make review-xg` on
+the schematic of the same pair),
 which adds to C2 in the whole circuit and accounts for most of the difference from
 rneg's 353.7 ohm. The four planted faults are each caught: Rref wired with half its units
 (row rneg), a mirror leg left on in test mode (row model_test_ratio), a count window of 15
