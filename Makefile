@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot ff_hot_low_supply
 CORNER ?= tt
 BENCH ?= clock
 
-.PHONY: test signoff pending unit sim clock-tt blocks layout curves plots review review-loop review-startup review-noise review-crossings review-xg review-noise-shares
+.PHONY: test signoff pending unit sim pex clock-tt blocks layout curves plots review review-loop review-startup review-noise review-crossings review-xg review-noise-shares
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -23,10 +23,25 @@ build/gds/%.gds: layout/%.tcl
 	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	cp build/magic/$*/$*.gds $@
 
-# whole sign-off of every configuration; a failed one fails the target after the rest have run
-signoff: layout
+# the core's netlist for simulation: Magic's extraction through signoff, with each
+# transistor's fingers merged into one device so that a bench evaluates one BSIM4
+# instance where the layout has 64; every capacitance is kept
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds tools/merge_fingers.py
+	mkdir -p build/pex
+	signoff extract signoff/$*.toml $*
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
+
+# whole sign-off of every configuration; a failed one fails the target after the rest have
+# run. Two ngspice runs at a time, as on the two-core machine that CI's budget is set for:
+# eight at once on this machine's shared cache cost up to 1.6 times the CPU time of one
+# alone (design notes, Benches and CI time)
+SIGNOFF_JOBS ?= 2
+
+signoff: layout pex
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 pending:

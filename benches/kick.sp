@@ -1,4 +1,4 @@
-* kick: steady gate amplitude after a kick, crystal at Q 1,000 released with 130 uA in its motional arm
+* kick: steady gate amplitude after a kick, crystal at Q 1,000 released with 160 uA in its motional arm
 .param vdd=1.8
 .param ibias=1u
 .include cells/picxo_core.spice
@@ -9,24 +9,27 @@ xtop xg ibias test clk amp amp_ref vdd 0 picxo_top
 vdd vdd 0 {vdd}
 ihost vdd ibias {ibias}
 vtest tsrc 0 0
-* the kick: lm carries 130 uA through the operating point, about 0.6 V at the gate when
-* released, so the run waits only for the bias loop to take up the oscillation
-xxtal xg 0 xtal_q1k i_start=130u
+* the kick: lm carries 160 uA through the operating point and lets go at 1 ns. The
+* gate is then within 4% of its settled amplitude 5 us later at every corner, so the
+* envelope's slow approach (about 20 us, the Q 1,000 crystal's 2 L / Rm) starts small;
+* 130 uA left it 8 to 12% under and needed 70 us for the same drift (runs at four
+* corners on the extracted core, peak-to-peak in 5 us windows).
+xxtal xg 0 xtal_q1k i_start=160u
 
 .save v(xg) v(amp) v(amp_ref) v(vdd) v(xtop.xcore.xosc.drain)
 .control
-tran 2n 70u 0 2n
-meas tran xg_max max v(xg) from=60u to=70u
-meas tran xg_min min v(xg) from=60u to=70u
-meas tran xg_mean avg v(xg) from=60u to=70u
-meas tran pp_early pp v(xg) from=50u to=60u
-meas tran amp_mean avg v(amp) from=60u to=70u
-meas tran ref_mean avg v(amp_ref) from=60u to=70u
-meas tran amp_min min v(amp) from=20u to=70u
-meas tran ref_min min v(amp_ref) from=20u to=70u
-meas tran xg_low min v(xg) from=2u to=70u
+tran 2n 45u 0 2n
+meas tran xg_max max v(xg) from=35u to=45u
+meas tran xg_min min v(xg) from=35u to=45u
+meas tran xg_mean avg v(xg) from=35u to=45u
+meas tran pp_early pp v(xg) from=25u to=35u
+meas tran amp_mean avg v(amp) from=35u to=45u
+meas tran ref_mean avg v(amp_ref) from=35u to=45u
+meas tran amp_min min v(amp) from=20u to=45u
+meas tran ref_min min v(amp_ref) from=20u to=45u
+meas tran xg_low min v(xg) from=2u to=45u
 let vgd = v(xtop.xcore.xosc.drain) - v(xg)
-meas tran vgd_peak max vgd from=2u to=70u
+meas tran vgd_peak max vgd from=2u to=45u
 let vg_peak_mv = 1000 * (xg_max - xg_min) / 2
 let vg_drift_pct = 100 * ((xg_max - xg_min) / pp_early - 1)
 let xg_min_mv = 1000 * xg_min

@@ -15,10 +15,13 @@ xslc xg clk ib_slc vdd 0 picxo_slicer
 xxtal xg 0 xtal_q1k
 
 .save v(xslc.s2) i(vxd)
+* The clock settles 30 to 36 us after the ramp; 55 us leaves about 300 steady periods,
+* and cut at 55 us the s2 record of a 70 us run gave the same start-up time at every
+* corner (release circuit, extracted core)
 .control
-tran 2n 70u 0 2n uic
+tran 2n 55u 0 2n uic
 meas tran i0_30 avg i(vxd) from=29u to=31u
-meas tran i0_end avg i(vxd) from=60u to=70u
+meas tran i0_end avg i(vxd) from=45u to=55u
 let i0_30us_ua = 1e6 * i0_30
 let i0_end_ua = 1e6 * i0_end
 echo "i0_30us_ua = $&i0_30us_ua"
