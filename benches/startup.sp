@@ -17,7 +17,7 @@ xxtal xg 0 xtal_q1k
 .save v(xslc.s2) i(vxd)
 * The clock settles 30 to 36 us after the ramp; 55 us leaves about 300 steady periods,
 * and cut at 55 us the s2 record of a 70 us run gave the same start-up time at every
-* corner (release circuit, extracted core)
+* corner (extracted core with merged fingers)
 .control
 tran 2n 55u 0 2n uic
 meas tran i0_30 avg i(vxd) from=29u to=31u

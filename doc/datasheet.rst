@@ -373,8 +373,10 @@ Start-up
 
 From a 1 us supply ramp with ibias present, the bias loop closes its fast-settle switch,
 brings I0 near its final value and opens the switch again. The startup bench reads I0
-averaged over 29 to 31 us and over 60 to 70 us after the ramp, against the held I0 of
-the model bench's operating point:
+averaged over 29 to 31 us and over 45 to 55 us after the ramp, against the held I0 of
+the model bench's operating point (fresh-clone CI run of commit 223496c, whose startup
+bench stops at 55 us; the release run read 14.78, 14.81, 14.98 and 14.75 uA over 60 to
+70 us):
 
 .. list-table::
    :header-rows: 1
@@ -389,19 +391,19 @@ the model bench's operating point:
      - 10.07
      - 14.60
      - 14.41
-   * - I0 over 60 to 70 us (uA)
-     - 14.78
-     - 14.81
-     - 14.98
-     - 14.75
+   * - I0 over 45 to 55 us (uA)
+     - 14.96
+     - 15.18
+     - 15.10
+     - 14.89
    * - held I0, model bench operating point (uA)
      - 14.34
      - 14.08
      - 14.52
      - 14.31
 
-At ss_cold the loop is still coming out of its power-up overshoot at 60 to 70 us, 5%
-above its held current. While the crystal builds up, the mean current also runs a few
+At ss_cold the loop is still coming out of its power-up overshoot at 45 to 55 us, 8%
+above its held current (5% at 60 to 70 us in the release run). While the crystal builds up, the mean current also runs a few
 percent above the held value at the other corners.
 
 The self-biased slicer rests with clk low and starts toggling once the gate amplitude

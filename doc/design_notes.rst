@@ -528,8 +528,110 @@ on 8 cores), with kick 3576 s, startup 2418 s, testedge 2130 s, clock 1825 s, te
 to the transient benches. The benches must be cut to meet it; the row stands on the
 pending list.
 
+**Where a time step goes.** ``rusage all`` on a 3 us kick at tt (scratch copy of the
+sign-off deck, merged core netlist) reads 3.7 Newton iterations a time point and 78% of
+the analysis in loading the devices. Runs of the first 10 us of the kick at tt: Magic's
+netlist of the core 90.8 s and the same netlist with each transistor's fingers merged
+(below) 50.0 s, one after the other; in an earlier pair, Magic's netlist 66 s and the bias
+loop's schematic in its place 37 s; and, to measure and nothing else, the merged netlist
+with the 32 strips of res_xhigh_po in the whole circuit (ten in Rg, 14 in the slicer,
+eight in the detector) swapped for plain resistors, 14.3 s. The kit writes that resistor's body as a
+voltage-dependent expression, which ngspice evaluates as a behavioural source at every
+iteration; after the merge the strips take about 70% of each step. Each one costs about
+as much as ten transistors. The same machine also runs a deck at one speed alone and at
+another beside copies of itself: the 10 us kick read 36 to 44 s alone and 58 to 75 s in
+eight at once, one slicer_match sample 11.2 to 11.9 s alone, 12.2 to 14.4 s in two and
+14.3 to 16.6 s in eight, and two reads of the same deck alone differed by 20%.
+
+**Merged fingers.** Magic extracts one device a finger, so the bias loop's netlist holds
+262 transistors where its schematic has 41, and the core 26 where it has four. ``make
+pex`` writes build/pex/CELL.spice from ``signoff extract`` with tools/merge_fingers.py,
+which turns the fingers that share model, length, finger width and nodes into one
+instance with m = N and mult = N (the kit scales its mismatch by 1/sqrt(l w mult), so the
+one draw has the spread of N), each copy taking the fingers' mean junction areas; every
+capacitance and resistor is kept. signoff/picxo.toml simulates it as the core's extracted
+netlist (``extracted``), which signoff matches against the schematic before use; the
+two drawn blocks' own configurations, the datasheet curves and the review runs still
+simulate Magic's netlist as it comes. At tt rneg reads 410.89 ohm against 410.87 on
+Magic's netlist, rneg_test 186.93 against 186.92. Writing the fingers as nf = N with the
+summed width read 409.56 ohm instead: the kit's threshold shift and source resistance
+depend on the instance's w, which m keeps at the finger's. A whole ``signoff run`` of
+picxo on it (eight runs at a time, benches as at the release) passed with every row as
+in the release run or within its mismatch draw (rneg 353.68 ohm, amplitude 543.2 to
+584.3 mV, test_ratio 0.390 to 0.419, one draw a merged device) and printed 166.5
+CPU-minutes, against 275.3 in the fresh-clone run of 4e7c5cb on Magic's netlist (which
+also held the drawn blocks' own benches, 20 s).
+
+**Steps and solver, kept.** The kick at tt read 577.56 mV at a 3 ns largest step and
+581.53 mV at 4 ns against 574.78 mV at 2 ns (an error growing as the step squared, about
+2 mV at 2 ns), so the whole-circuit benches keep 2 ns. slicer_match at 1 ns moved one
+sample's duty by 0.63 point against 0.2 ns, so it keeps 0.5 ns. testmode at a 1 us step
+moved one sample's residual from 0.147 to 0.115 mV, so it keeps 500 ns. KLU took 5% off
+the kick, with the figures in the fourth digit, but one slicer_match sample came out at
+50.25% duty against 46.87%; the benches keep the default solver.
+
+**Shorter benches, each in the state its rows name.**
+
+* kick: released with 130 uA in the motional arm, the gate stood 482 to 521 mV 5 us
+  later and climbed to its settled 543 to 584 mV with the Q 1,000 crystal's 20 us
+  envelope, so the bench needed 70 us for a 0.33% drift. Peak-to-peak in 5 us windows
+  over runs at 130, 145 and 160 uA at four corners put the gate 5 us after a 160 uA
+  release within 4% of the settled value (540 to 593 mV). At 160 uA and 45 us the bench
+  reads 542.9, 585.6, 575.6 and 555.3 mV at ss_cold, ff_hot, tt and ff_hot_low_supply,
+  with drifts of 0.35, 0.12, 0.20 and -0.33% from 25-35 to 35-45 us: as close to the
+  settled amplitude as the 70 us run was. The release is larger, so the gate-drain
+  voltage that the kick prints (no row; test_edge_vgd is testedge's) reaches 1.40 V at
+  ff_hot in the first microseconds.
+* startup stops at 55 us. Cut at 55 us, the s2 records of the 70 us runs gave the same
+  start-up time at every corner (at 50 us ff_hot_low_supply moved by two periods); I0 at
+  the end is read over 45 to 55 us.
+* slicer_match starts from the slicer's operating point with the 200 mV sine on from the
+  first instant and reads 32 cycles from 2 us, 2 us after the sine as before; over the 20
+  ff_hot_low_supply samples the duty moved by 0.08 point at most. The deck stops if a tee
+  node starts outside the rails (the kit's xhigh strips can give such an operating point).
+  slicer_rest keeps its power-up, which its rows name.
+* detector_match reads no signal at its operating point, over 0 to 2 us, and 400 mV from
+  12 to 14 us, 10 us after the envelope as before; both figures came out to six digits
+  as with the power-up over the 20 ff_hot samples. The deck stops if the no-signal
+  reading moves by more than 0.1 mV between its first and second microsecond.
+* testedge keeps its edge at 10 us. With the edge at 4 us the gate-drain peak moved by
+  0.1%, but the gate stood 489 mV before the edge against 450 mV at 6 to 10 us, so the
+  normal mode was not yet settled there.
+
+``make signoff`` runs two ngspice runs at a time again, as on the two-core machine that
+the budget is set for (SIGNOFF_JOBS; the earlier try, above, saw no gain on one bench,
+and the readings of this session put that down to the machine's own swings).
+
+The fresh-clone CI run of commit 223496c (2026-12-25, 8 cores, two runs at a time, 77
+minutes of wall time) ended SIGNOFF PASS for the three configurations and printed 6489 s,
+108.2 CPU-minutes: slicer_match 1020 s, testedge 976 s, kick 741 s, startup 703 s, clock
+and clock_test 622 s, model 544 s, testmode 545 s, detector_match 489 s, slicer_rest
+340 s, model_ratio with its fault rerun 168 s, supply 87 s, rneg with its fault rerun
+83 s, and 171 s for the rest. The budget stays unmet by 8% (see the recorded attempts).
+
 Recorded attempts at missed rows
 --------------------------------
+
+ci_cpu_budget (project's own row: a fresh-clone ``.ci/run`` within 100 CPU-minutes of
+ngspice analysis, the faults' reruns included)
+  Attempt 1 (commit 4f73dff): tolerances per deck, the kick released from the crystal's
+  motional arm, shorter transients, interpolated duty readings and a cheap bench for the
+  model fault. 91.4 CPU-minutes on the machine of that session (85.6 at dc9ff02): met
+  there, and 194.5 on the next machine with the same benches (5616655).
+
+  Attempt 2 (commit 70c6523): two ngspice runs at a time. The supply bench took 183.4 s
+  against 184.3 s at eight, so it was taken back (4e7c5cb); after the bias loop's redraw
+  the fresh-clone run of 4e7c5cb printed 275.3.
+
+  Attempt 3 (commit 223496c): the core's fingers merged in its simulated netlist, the
+  kick, startup, slicer_match and detector_match benches started nearer the state they
+  read, and two runs at a time again (Benches and CI time, above). Its fresh-clone run
+  printed 108.2 CPU-minutes in 77 minutes of wall time, every configuration SIGNOFF
+  PASS. What is left is mostly the kit's res_xhigh_po: its 32 strips take about 70% of
+  each whole-circuit time step, and slicer_match (80 samples of the slicer's 14 strips)
+  is the largest bench. Fewer, longer strips in the slicer and detector would move their
+  substrate capacitance, which their comments tie to the loss at xg; that is a change of
+  circuit for a later issue, not a bench cut.
 
 noise_cut (at least 20 dB at 1 kHz)
   The first amplifier was a PMOS pair into NMOS diodes with 1:10 copies into the

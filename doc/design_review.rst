@@ -331,10 +331,12 @@ Review of the built specification
        prints the total with the faults' reruns.
      - 91.4 CPU-minutes with the faults' reruns (fresh-clone run of 4f73dff, read by the
        mended time report); 85.6 CPU-minutes as ``.ci/run`` printed it in the fresh-clone
-       run of dc9ff02. The run of 5616655 on this session's machine printed 194.5: every bench takes 1.5 to
-       2.4 times its former CPU time there, with two runs at a time as with eight
-       (design notes, Benches and CI time). Open: unmet on this machine until the
-       benches are cut.
+       run of dc9ff02. The run of 5616655 on the next machine printed 194.5, and after the
+       bias loop's redraw the run of 4e7c5cb 275.3. The fresh-clone run of 223496c, with
+       the core's fingers merged in its simulated netlist, the kick, startup, slicer_match
+       and detector_match benches started nearer the state they read, and two runs at a
+       time, printed 108.2 (design notes, Benches and CI time). Open: the kit's xhigh
+       poly strips take about 70% of each whole-circuit time step.
    * - W6
      - minor
      - README and datasheet gave the same run's currents 0.1 uA apart, the README spoke

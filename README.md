@@ -48,8 +48,10 @@ the datasheet gives them with the test's sequence and the screen it makes.
 ## Results
 
 The table is the release run of commit 023ac3e (`signoff run --release` on each of the
-three configurations, 2026-12-25), whose cells, benches, model and logic are those of this
-tree; later commits change documents and comments only. picxo_colpitts and picxo_bias_loop are drawn, so every
+three configurations, 2026-12-25), whose cells, model and logic are those of this tree.
+Since then (commit 223496c) the drawn core is simulated from Magic's netlist with each
+transistor's fingers merged into one instance, and four benches start nearer the state
+they read; the rows that moved are given after the table. picxo_colpitts and picxo_bias_loop are drawn, so every
 row simulates them from their extracted layouts; the mirror, detector and slicer are
 simulated from their schematics with estimated wire loads. "Extracted core" below means
 exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives),
@@ -102,21 +104,28 @@ rneg's 353.7 ohm. The four planted faults are each caught: Rref wired with half 
 tck periods in the self-test (row selftest_bench) and M1's p-well left untied in the
 layout (LVS).
 
+The fresh-clone CI run of commit 223496c (`.ci/run`, 2026-12-25) ends SIGNOFF PASS for all
+three configurations. The merged netlist gives one mismatch draw a device and the kick
+starts nearer its end, so these figures differ from the table's (tt, ss_cold, ff_hot,
+ff_hot_low_supply): amplitude 575.6, 542.9, 585.6 and 555.3 mV; kick_settled 0.20, 0.35,
+0.12 and -0.33% from 25-35 to 35-45 us; detector_transfer 0.591, 0.622, 0.552 and 0.547;
+test_ratio 0.390 to 0.419 over the 80 samples; supply_current 57.7 uA; model_amplitude
+0.41, 0.85, 0.41 and 1.74%; the residual rows 0.063 to 0.147 mV and the switch gates
+0.37 mV at most. The other rows agree with the table to its printed digit.
+
 A whole `.ci/run` should take at most 100 CPU-minutes of ngspice analysis, the faults'
-reruns included; it prints its total. On this session's machine it does not: the
-fresh-clone CI run of commit 5616655 printed 194.5 CPU-minutes for the work that printed
-85.6 on the previous machine, and every bench took 1.5 to 2.4 times its former time
-whether two or eight runs shared the machine. The fresh-clone CI run of commit 4e7c5cb,
-on the circuits of the release run, printed 275.3 CPU-minutes in 48 minutes of wall time
-(kick 3576 s, startup 2418 s, testedge 2130 s, clock 1825 s): the redrawn bias loop's
-larger extracted netlist adds about 40%. The budget is unmet and stands on the pending
-list until the benches are cut; the design notes give each bench's share.
+reruns included; it prints its total. The fresh-clone CI run of commit 223496c printed
+108.2 CPU-minutes in 77 minutes of wall time, two ngspice runs at a time (275.3 for
+the same rows at commit 4e7c5cb). The budget is still unmet and stands on the pending
+list; the design notes give each bench's share and what takes the time.
 
 ## Using it
 
 Two commands cover the normal work. `make clock-tt` runs the main job, the whole circuit
 at the typical corner giving its 16 MHz clock. `make test` runs the unit tests, draws
-the core (`make layout`), runs `signoff run` on each configuration in signoff/ (the
+the core (`make layout`), writes its netlist for simulation, Magic's extraction with each
+transistor's fingers merged (`make pex`), runs `signoff run` two ngspice runs at a time
+on each configuration in signoff/ (the
 whole circuit with the model, the self-test logic and its flow in picxo.toml, and each
 drawn block with its DRC, LVS and extraction in picxo_colpitts.toml and
 picxo_bias_loop.toml), and prints `signoff/pending`. `.ci/run` calls `make test`, prints
