@@ -35,8 +35,8 @@ build/pex/%.spice: build/gds/%.gds tools/merge_fingers.py
 
 # whole sign-off of every configuration; a failed one fails the target after the rest have
 # run. Two ngspice runs at a time, as on the two-core machine that CI's budget is set for:
-# eight at once on this machine's shared cache cost up to 1.6 times the CPU time of one
-# alone (design notes, Benches and CI time)
+# eight at once on this machine took about 1.6 times the CPU time of one run alone
+# (design notes, Benches and CI time)
 SIGNOFF_JOBS ?= 2
 
 signoff: layout pex

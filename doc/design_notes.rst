@@ -600,7 +600,7 @@ the kick, with the figures in the fourth digit, but one slicer_match sample came
 
 ``make signoff`` runs two ngspice runs at a time again, as on the two-core machine that
 the budget is set for (SIGNOFF_JOBS; the earlier try, above, saw no gain on one bench,
-and the readings of this session put that down to the machine's own swings).
+and the readings above put that down to the machine's own swings).
 
 The fresh-clone CI run of commit 223496c (2026-12-25, 8 cores, two runs at a time, 77
 minutes of wall time) ended SIGNOFF PASS for the three configurations and printed 6489 s,
@@ -616,7 +616,7 @@ ci_cpu_budget (project's own row: a fresh-clone ``.ci/run`` within 100 CPU-minut
 ngspice analysis, the faults' reruns included)
   Attempt 1 (commit 4f73dff): tolerances per deck, the kick released from the crystal's
   motional arm, shorter transients, interpolated duty readings and a cheap bench for the
-  model fault. 91.4 CPU-minutes on the machine of that session (85.6 at dc9ff02): met
+  model fault. 91.4 CPU-minutes on the machine of that run (85.6 at dc9ff02): met
   there, and 194.5 on the next machine with the same benches (5616655).
 
   Attempt 2 (commit 70c6523): two ngspice runs at a time. The supply bench took 183.4 s
