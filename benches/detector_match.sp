@@ -5,8 +5,8 @@
 * The run starts from the detector's operating point, its rest state, where the
 * no-signal reading is taken; the reading over its first and second us must agree,
 * or the operating point was not that rest state. Against a 1 us supply ramp with
-* the readings at 10 and 22 us, both figures agreed to six digits (three ff_hot
-* samples).
+* the readings at 10 and 22 us, det_400_ratio agreed to the printed digit and
+* det_zero_mv within 0.4 uV in all 80 samples (CI run of 223496c against the release run).
 vdd vdd 0 {vdd}
 
 * mirror leg sinking 0.5 uA

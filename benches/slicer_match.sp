@@ -5,7 +5,9 @@ picxo_slicer duty cycle at 200 mV, one mismatch sample a run
 * The run starts from the slicer's operating point, its rest state, with the
 * 200 mV sine on from the first instant; the power-up is slicer_rest's. Against a
 * 1 us supply ramp with the sine from 1.5 us, read 2 us after the sine as here,
-* the duty moved by 0.08 point at most (the 20 ff_hot_low_supply samples).
+* the duty moved by 0.19, 0.34, 0.05 and 0.08 point at most at tt, ss_cold, ff_hot and
+* ff_hot_low_supply (20 samples each, CI run of 223496c against the release run); read
+* from 1 us instead, it moves by 0.07 point at most (tt, ss_cold, ff_hot_low_supply).
 vsig src 0 sin({vxg} 0.2 16meg 0 0 0)
 rsrc src xg 2k
 cxg xg 0 2p

@@ -587,12 +587,16 @@ the kick, with the figures in the fourth digit, but one slicer_match sample came
   the end is read over 45 to 55 us.
 * slicer_match starts from the slicer's operating point with the 200 mV sine on from the
   first instant and reads 32 cycles from 2 us, 2 us after the sine as before; over the 20
-  ff_hot_low_supply samples the duty moved by 0.08 point at most. The deck stops if a tee
+  ff_hot_low_supply samples the duty moved by 0.08 point at most, and in the CI run of
+  223496c by 0.19, 0.34 and 0.05 point at most at tt, ss_cold and ff_hot against the
+  release run. Read from 1 us in the new deck the duty moves by 0.07 point at most (tt,
+  ss_cold, ff_hot_low_supply), so the new start is the settled one. The deck stops if a tee
   node starts outside the rails (the kit's xhigh strips can give such an operating point).
   slicer_rest keeps its power-up, which its rows name.
 * detector_match reads no signal at its operating point, over 0 to 2 us, and 400 mV from
-  12 to 14 us, 10 us after the envelope as before; both figures came out to six digits
-  as with the power-up over the 20 ff_hot samples. The deck stops if the no-signal
+  12 to 14 us, 10 us after the envelope as before; against the power-up, det_400_ratio
+  came out equal to its printed digit and det_zero_mv within 0.4 uV in all 80 samples of
+  the CI run of 223496c. The deck stops if the no-signal
   reading moves by more than 0.1 mV between its first and second microsecond.
 * testedge keeps its edge at 10 us. With the edge at 4 us the gate-drain peak moved by
   0.1%, but the gate stood 489 mV before the edge against 450 mV at 6 to 10 us, so the

@@ -16,7 +16,7 @@ import re
 import sys
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AREAS = ("ad", "pd", "as", "ps")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.I)
 
@@ -45,7 +45,7 @@ def parse(line):
 
 
 def merge(lines):
-    out, groups, order = [], collections.OrderedDict(), []
+    out, groups = [], collections.OrderedDict()
     inside = False
     for line in lines:
         low = line.lower()
@@ -57,12 +57,13 @@ def merge(lines):
             for (model, d, g, s, b, l, wf), fingers in groups.items():
                 name = fingers[0][0]
                 count = len(fingers)
-                mean = {key: sum(number(p.get(key, "0")) for _, p in fingers) / count for key in SUMMED}
-                text = " ".join(f"{key}={mean[key]:.6g}" for key in ("ad", "pd", "as", "ps"))
+                text = " ".join(f"{key}={sum(number(p.get(key, '0')) for _, p in fingers) / count:.6g}" for key in AREAS)
                 out.append(f"{name} {d} {g} {s} {b} {model} {text} w={wf} l={l} m={count} mult={count}")
             inside = False
             out.append(line)
             continue
+        if inside and line.startswith("+"):
+            raise ValueError(f"a continued line, which the merge would misplace: {line}")
         if not inside or not line[:1] in "Xx":
             out.append(line)
             continue

@@ -110,7 +110,8 @@ starts nearer its end, so these figures differ from the table's (tt, ss_cold, ff
 ff_hot_low_supply): amplitude 575.6, 542.9, 585.6 and 555.3 mV; kick_settled 0.20, 0.35,
 0.12 and -0.33% from 25-35 to 35-45 us; detector_transfer 0.591, 0.622, 0.552 and 0.547;
 test_ratio 0.390 to 0.419 over the 80 samples; supply_current 57.7 uA; model_amplitude
-0.41, 0.85, 0.41 and 1.74%; the residual rows 0.063 to 0.147 mV and the switch gates
+0.41, 0.85, 0.41 and 1.74%; slicer_duty_match 49.7 to 52.1, 48.3 to 51.3, 48.9 to
+51.6 and 46.9 to 50.3%; the residual rows 0.063 to 0.147 mV and the switch gates
 0.37 mV at most. The other rows agree with the table to its printed digit.
 
 A whole `.ci/run` should take at most 100 CPU-minutes of ngspice analysis, the faults'
