@@ -1,9 +1,11 @@
 * bias_loop_gain: error amplifier gain from xs to vctl, vctl held near 0.9 V by a dc servo
 .param vdd=1.8
+* 1 uA in normal mode, 0.4 uA in test mode
+.param iref=1u
 vdd vdd 0 {vdd}
 
 * mirror legs, Rref and the core's load on vctl
-iiref iref 0 1u
+iiref iref 0 {iref}
 iibamp ib_amp 0 1u
 rref vref 0 60k
 rg vctl vg 10meg

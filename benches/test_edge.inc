@@ -19,6 +19,7 @@ xslc xg clk ib_slc vdd 0 picxo_slicer
 
 .save i(vxd) v(vdd) v(test) v(xcore.vctl) v(xcore.xs) v(xcore.vref) v(xcore.xloop.vreff)
 + v(xcore.xloop.settle) v(xcore.xloop.unbal)
++ v(xcore.xloop.tail) v(xcore.xloop.n1) v(xcore.xloop.o1)
 .control
 tran 20n 340u 0 500n uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -33,6 +34,11 @@ meas tran xs_test avg v(xcore.xs) from=330u to=340u
 meas tran vref_norm avg v(xcore.vref) from=170u to=180u
 meas tran vref_test avg v(xcore.vref) from=330u to=340u
 meas tran vreff_test avg v(xcore.xloop.vreff) from=330u to=340u
+* the pair's drain headroom in test mode, where xs is lowest
+let vsd_xs = v(xcore.xloop.tail) - v(xcore.xloop.n1)
+let vsd_ref = v(xcore.xloop.tail) - v(xcore.xloop.o1)
+meas tran vsd_xs_test avg vsd_xs from=330u to=340u
+meas tran vsd_ref_test avg vsd_ref from=330u to=340u
 meas tran test_pin avg v(test) from=330u to=340u
 meas tran switch_norm max v(xcore.xloop.settle) from=170u to=180u
 meas tran switch_test max v(xcore.xloop.settle) from=330u to=340u
@@ -74,6 +80,8 @@ echo "switch_v = $&switch_v"
 echo "hold_us = $&hold_us"
 echo "open_after_edge_us = $&open_after_edge_us"
 echo "open_after_power_up_us = $&open_after_power_up_us"
+echo "pair_vsd_xs_test_v = $&vsd_xs_test"
+echo "pair_vsd_ref_test_v = $&vsd_ref_test"
 echo "filter_residual_mv = $&filter_residual_mv"
 rusage time
 .endc

@@ -99,25 +99,24 @@ xns2 settle settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * small enough for rneg at ff_hot_low_supply; the area keeps its flicker low.
 xpa1 n1 xs tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
 xpa2 o1 vreff tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 as=191.4 pd=1298.56 ps=1339.14
-* loads over 53 kohm of res_high_po each (gm R near 6 at tt): each load's
-* noise is then about the resistor's 4kT/R, by estimate a third of the
-* undegenerated load's; LVT at W/L 128 keeps n1 low, so the pair stays
-* saturated at xs = 0.23 V (ff_hot, test)
+* loads over 26 kohm of res_high_po each (gm R near 3 at tt): each load's
+* noise is then about the resistor's 4kT/R. The 0.1 V drop, with LVT at
+* W/L 128, leaves the pair 0.14 V or more across it with test high at the
+* fast, hot, low-supply corners with either passive corner (xs near 0.25 V)
 xna1 n1 n1 sa vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 xna2 o1 n1 sb vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
-* two 55 um units each, interleaved in one array (the layout's order)
-xrd1a sa ra vss sky130_fd_pr__res_high_po_0p69 l=55
-xrd1b ra vss vss sky130_fd_pr__res_high_po_0p69 l=55
-xrd2a sb rb vss sky130_fd_pr__res_high_po_0p69 l=55
-xrd2b rb vss vss sky130_fd_pr__res_high_po_0p69 l=55
+* two 27.5 um units each, interleaved in one array (the layout's order)
+xrd1a sa ra vss sky130_fd_pr__res_high_po_0p69 l=27.5
+xrd1b ra vss vss sky130_fd_pr__res_high_po_0p69 l=27.5
+xrd2a sb rb vss sky130_fd_pr__res_high_po_0p69 l=27.5
+xrd2b rb vss vss sky130_fd_pr__res_high_po_0p69 l=27.5
 
 * second stage, output near either rail. Undegenerated, so its sink current
 * grows steeply with o1 under a test edge or a kick (over 53 kohm it could not
-* pull vctl down in test mode). W/L 2 at l = 4 puts o1 at n1's level at the fast
-* corners, where the pair's headroom at xs = 0.23 V (test) is least, and below
-* it elsewhere; xs settles within 2.1 mV of vreff at every corner and mode
+* pull vctl down in test mode). W/L 8 at l = 4 holds o1 within 40 mV of n1 at
+* every corner and mode, so neither side of the pair runs short of headroom
 * (operating points, schematic, nominal devices)
-xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xna7 vctl o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * compensation: integrator with its zero at 14 kHz, twice the Rg pole, and
 * Rz setting the crossover, 89 to 102 kHz (loop bench, extracted core)

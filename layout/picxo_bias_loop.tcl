@@ -15,7 +15,7 @@ set size(xpb2)  {pfet_01v8_lvt 4 2 12}
 set size(xpb3)  {pfet_01v8_lvt 10 10 2}
 set size(xpb4)  {pfet_01v8_lvt 6 10 2}
 set size(xpb5)  {pfet_01v8_lvt 6 10 2}
-set size(xna7)  {nfet_01v8_lvt 4 4 2}
+set size(xna7)  {nfet_01v8_lvt 8 4 4}
 set size(xnb0)  {nfet_01v8 2 4 1}
 set size(xnh)   {nfet_01v8 1 20 1}
 set size(xnsw)  {nfet_01v8 0.42 1 1}
@@ -33,7 +33,7 @@ set size(xph)   {pfet_01v8 1 0.15 1}
 set size(xps1)  {pfet_01v8 0.42 0.5 1}
 set size(xps2)  {pfet_01v8 0.42 0.15 1}
 set size(rz)    {res_high_po_0p35 0.35 214}
-set size(rd)    {res_high_po_0p69 0.69 55 6}  ;# xrd1, xrd2: two units each, a dummy at each end
+set size(rd)    {res_high_po_0p69 0.69 27.5 6}  ;# xrd1, xrd2: two units each, a dummy at each end
 set size(cf)    {28.8 6 5}                  ;# MIM unit side, columns, rows
 set size(cc)    {28.8 6 6}
 set size(ch)    {22.5 2 2}
@@ -523,7 +523,7 @@ set x [expr {$xa + 0.57}]
 foreach {d strips gate} {
     xnn1 {unbal nmid} cmpa  xnn2 {nmid vss} cmpb  xnu1 {unbalb vss} unbal
     xns1 {settleb vss} hold  xns2 {settle vss} settleb  xnb0 {nb vss} nb
-    xnh {hold vss} nb  xna7 {vss vctl vss} o1
+    xnh {hold vss} nb  xna7 {vss vctl vss vctl vss} o1
 } {
     set x [expr {[single $d $x $y5 $strips $gate c45 c5 vss] + 2.0 + 0.57}]
 }
