@@ -46,6 +46,16 @@ meas tran read_600 avg reading from=50u to=52u
 meas tran read_low avg reading from=60u to=62u
 meas tran read_high avg reading from=70u to=72u
 
+* amplitude that reaches xg through 2 kohm and 2 pF, each step
+meas tran xg_hi_100 max v(xg) from=20u to=22u
+meas tran xg_lo_100 min v(xg) from=20u to=22u
+meas tran xg_hi_200 max v(xg) from=30u to=32u
+meas tran xg_lo_200 min v(xg) from=30u to=32u
+meas tran xg_hi_400 max v(xg) from=40u to=42u
+meas tran xg_lo_400 min v(xg) from=40u to=42u
+meas tran xg_hi_600 max v(xg) from=50u to=52u
+meas tran xg_lo_600 min v(xg) from=50u to=52u
+
 * sink headroom, supply current, gate and bias levels
 meas tran amp_min min v(amp) from=5u to=72u
 meas tran amp_ref_min min v(amp_ref) from=5u to=72u
@@ -95,6 +105,10 @@ while k < 160
 end
 
 let det_read_0mv = 1000*read_0
+let xg_amp_100mv = 500*(xg_hi_100 - xg_lo_100)
+let xg_amp_200mv = 500*(xg_hi_200 - xg_lo_200)
+let xg_amp_400mv = 500*(xg_hi_400 - xg_lo_400)
+let xg_amp_600mv = 500*(xg_hi_600 - xg_lo_600)
 let det_read_100mv = 1000*read_100
 let det_read_200mv = 1000*read_200
 let det_read_400mv = 1000*read_400
@@ -115,6 +129,10 @@ let det_rin_400mv_mohm = 1e-6/conductance
 let det_gate_max_mv = 1000*max(peak_gate_max, replica_gate_max)
 
 echo "det_read_0mv = $&det_read_0mv"
+echo "xg_amp_100mv = $&xg_amp_100mv"
+echo "xg_amp_200mv = $&xg_amp_200mv"
+echo "xg_amp_400mv = $&xg_amp_400mv"
+echo "xg_amp_600mv = $&xg_amp_600mv"
 echo "det_read_100mv = $&det_read_100mv"
 echo "det_read_200mv = $&det_read_200mv"
 echo "det_read_400mv = $&det_read_400mv"

@@ -102,7 +102,8 @@ xpa2 o1 vreff tail vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=1.5 nf=64 ad=185.6 a
 * loads over 26 kohm of res_high_po each (gm R near 3 at tt): each load's
 * noise is then about the resistor's 4kT/R. The 0.1 V drop, with LVT at
 * W/L 128, leaves the pair 0.14 V or more across it with test high at the
-* fast, hot, low-supply corners with either passive corner (xs near 0.25 V)
+* fast, hot, low-supply corners with either passive corner (testmode, 20
+* samples, extracted core)
 xna1 n1 n1 sa vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 xna2 o1 n1 sb vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 * two 27.5 um units each, interleaved in one array (the layout's order)

@@ -22,11 +22,11 @@ host's current) across Rref. I0 is therefore Iref times Rref over Rs, 14.1 to 14
 mean current, the amplitude settles where M1's large-signal transconductance falls to
 the critical value of the tank, and the loop also feeds the core's low-frequency noise
 back to the gate in antiphase. The amplifier's large pair and degenerated loads keep
-its own noise low, so the loop cuts the core's current noise at 1 kHz by 21.0 to 21.9 dB
+its own noise low, so the loop cuts the core's current noise at 1 kHz by 20.8 to 21.8 dB
 (row noise_cut). A low-pass filter on the reference keeps the
 amplifier's reference quiet, and a window comparator closes a switch across it while
 the reference is moving (power-up, a late ibias, each test edge), so the current
-is within 0.7% of its held value 30 us after the supply ramp at tt and at the fast
+is within 0.6% of its held value 30 us after the supply ramp at tt and at the fast
 corners (startup bench, extracted); at ss_cold it overshoots and comes back over the
 next 50 us (see Start-up).
 
@@ -40,10 +40,12 @@ a comparator against the second stage's own mean, so the clock's duty cycle stay
 width, which parks clk low with no input about eight sigma clear of its mismatch, so the
 slicer needs 7.6 to 22.9 mV of gate amplitude before it clocks.
 
-The detector's own bench at tt gives 21, 69, 193 and 326 mV of amp minus amp_ref for
-gate amplitudes of 100, 200, 400 and 600 mV at a gate dc level of 1.0 V, and the same
-193 mV for 400 mV with the dc level at 0.6 V or at 1.45 V (detector bench of
-``make blocks``, schematic). The slicer's own bench gives one clk edge pair a cycle at
+The detector's own bench drives xg through 2 kohm and 2 pF, so at 16 MHz the gate sees
+about 0.93 of the source's amplitude. At tt it gives 21, 69, 193 and 326 mV of amp minus
+amp_ref for 92.5, 185, 370 and 555 mV of peak amplitude at xg (100, 200, 400 and 600 mV
+at the source) at a gate dc level of 1.0 V, and the same 193 mV for the 370 mV step with
+the dc level at 0.6 V or at 1.45 V (detector bench of ``make blocks``, schematic). The
+ratio therefore falls with the amplitude, from 0.59 at 555 mV to 0.23 at 92.5 mV. The slicer's own bench gives one clk edge pair a cycle at
 80, 200 and 600 mV at every corner, with a duty cycle of 49.1 to 51.2% at 200 mV and
 43.5 to 52.5% at 80 mV (slicer bench, schematic, nominal runs of the slicer of this
 tree while designing).
@@ -83,8 +85,9 @@ Pins
      - ground and substrate
    * - xg
      - analog
-     - 1.06 to 1.35 V dc at rest, 0.75 to 0.98 V mean and 484 to 550 mV peak while
-       oscillating
+     - 1.06 to 1.35 V dc at rest; while oscillating, 543 to 586 mV peak with the Q 1,000
+       crystal after a kick (row amplitude) and 569 to 608 mV settled with the Q 50,000
+       crystal (model, Start-up)
      - crystal to ground; C0 of 2 pF covers crystal, package and pad
    * - ibias
      - input
@@ -105,7 +108,9 @@ Pins
    * - amp_ref
      - output
      - analog, high impedance
-     - replica output; amp minus amp_ref is 0.52 to 0.62 of the peak gate amplitude
+     - replica output; at the normal-mode amplitude (543 to 586 mV, Q 1,000 crystal) amp
+       minus amp_ref is 0.55 to 0.62 of the peak gate amplitude (row
+       detector_transfer), and less at lower amplitudes (How it works, detector curve)
 
 Operating conditions
 --------------------
@@ -142,58 +147,58 @@ its schematic alone.
      - Source
    * - Negative resistance at 16 MHz, C0 included
      - at least 300
-     - 353.7
-     - 410.9
-     - 464.3
+     - 353.8
+     - 411.1
+     - 464.7
      - ohm
      - extracted, rneg
    * - Negative resistance at 16 MHz, test high
      - at least 90 (own)
-     - 154.3
-     - 186.9
-     - 223.1
+     - 155.1
+     - 187.7
+     - 223.8
      - ohm
      - extracted, rneg_test
    * - Test-mode over normal core current, 20 mismatch samples a corner
      - 0.36 to 0.44
-     - 0.393
-     - 0.398 to 0.405
-     - 0.415
+     - 0.400
+     - 0.401 to 0.407
+     - 0.408
      -
      - extracted, test_ratio
    * - Peak gate amplitude, Q 1,000 crystal after a kick
      - 200 to 600
-     - 543.2
-     - 574.8
-     - 584.6
+     - 543.4
+     - 575.8
+     - 585.8
      - mV
      - extracted, amplitude
    * - Change of that amplitude over its last 10 us
      - -1 to 1 (own)
-     - 0.22
-     - 0.31
+     - -0.27
+     - 0.20
      - 0.33
      - %
      - extracted, kick_settled
    * - Supply current, oscillating, clk into 50 fF
      - at most 60 at tt
      - 54.9
-     - 57.9
+     - 57.7
      - 60.8
      - uA
      - extracted, supply_current (tt) and clock bench
    * - Phase margin of the bias loop
      - at least 55
-     - 80.8
-     - 81.4
-     - 81.7
+     - 82.1
+     - 82.6
+     - 82.6
      - deg
      - extracted, phase_margin
    * - Noise cut at 1 kHz, .noise estimate
      - at least 20
-     - 21.0
-     - 21.6
-     - 21.9
+     - 20.8
+     - 21.5
+     - 21.8
      - dB
      - extracted, noise_cut
    * - Clock cycles in 16 us, Q 50,000 crystal
@@ -212,22 +217,22 @@ its schematic alone.
      - extracted, clock_test
    * - clk duty cycle, normal and test mode
      -
-     - 48.9
-     - 51.7 to 52.2
-     - 52.3
+     - 49.2
+     - 52.0 to 52.1
+     - 52.4
      - %
      - extracted, clock bench
    * - Start-up, 1 us supply ramp to a steady clock, Q 1,000 crystal
      - at most 100
-     - 29.8
-     - 29.8
-     - 35.8
+     - 26.5
+     - 26.5
+     - 33.3
      - us
      - extracted, startup
    * - amp minus amp_ref over the peak gate amplitude
      - 0.3 to 0.7 (own)
-     - 0.545
-     - 0.590
+     - 0.547
+     - 0.591
      - 0.622
      -
      - extracted, detector_transfer
@@ -254,28 +259,28 @@ its schematic alone.
      - schematic, slicer_rest_idd
    * - M1 gate-drain voltage after a test edge
      - at most 1.95 (own)
-     - 0.88
+     - 0.87
      - 1.28
-     - 1.63
+     - 1.62
      - V
      - extracted, test_edge_vgd
    * - Filter residual 150 us after a test edge, switch open
      - at most 1 (own)
-     - 0.072
-     - 0.098 to 0.112
-     - 0.148
+     - 0.073
+     - 0.100 to 0.111
+     - 0.153
      - mV
      - extracted, test_edge_residual and filter_residual_match
    * - Model amplitude error against the transistors
      - at most 10
-     - 0.4
-     - 0.4
-     - 1.7
+     - 0.2
+     - 0.5
+     - 0.8
      - %
-     - model, model_amplitude
+     - model on each corner's parameters, model_amplitude
    * - Phase noise at 1 kHz, Leeson estimate
      - at most -130 (stretch)
-     - -142.0
+     - -142.1
      - -141.4
      - -140.5
      - dBc/Hz
@@ -316,11 +321,12 @@ its schematic alone.
      -
      - flow, flow_violations
 
-Figures from the release run of commit 023ac3e (``signoff run --release`` on each
-configuration, 2026-12-25), whose cells, benches, model and logic are those of this
-datasheet's tree (later commits change documents and comments only), from its
-spec/table.md, values.csv and run logs. picxo, picxo_colpitts and picxo_bias_loop each
-ended SIGNOFF PASS. The clock bench averages the supply current over 10 to 18 us of its
+Figures from the sign-off run of commit 1a98ff2 (``make signoff``, 2026-12-26), whose
+cells, benches, model and logic are those of this datasheet's tree, from its
+spec/table.md, values.csv and run logs. picxo, picxo_colpitts, picxo_bias_loop and
+picxo_crossings each ended SIGNOFF PASS. The model's amplitude error is taken on the
+parameters that the model bench passes at each corner; the model's own defaults are
+older than the circuit and serve the self-test benches (see the model's header). The clock bench averages the supply current over 10 to 18 us of its
 run, ibias included. The specification bounds the supply current at tt only; it is
 60.8 uA at ff_hot. Every row meets its limit (see Unmet figures).
 
@@ -339,20 +345,20 @@ The macro's whole supply current, ibias included, in each state:
      - ff_hot_low_supply
      - Source
    * - oscillating, normal mode (uA)
-     - 57.9
+     - 57.8
      - 54.9
      - 60.8
      - 58.0
      - extracted, clock bench
    * - oscillating, test mode (uA)
      - 42.2
-     - 39.7
-     - 45.3
-     - 42.6
+     - 39.8
+     - 45.2
+     - 42.5
      - extracted, clock bench with test high
    * - at rest, normal mode (uA)
      - 56.9
-     - 53.9
+     - 54.0
      - 59.0
      - 57.0
      - extracted, operating point of the model bench
@@ -374,9 +380,7 @@ Start-up
 From a 1 us supply ramp with ibias present, the bias loop closes its fast-settle switch,
 brings I0 near its final value and opens the switch again. The startup bench reads I0
 averaged over 29 to 31 us and over 45 to 55 us after the ramp, against the held I0 of
-the model bench's operating point (fresh-clone CI run of commit 223496c, whose startup
-bench stops at 55 us; the release run read 14.78, 14.81, 14.98 and 14.75 uA over 60 to
-70 us):
+the model bench's operating point (sign-off run of commit 1a98ff2):
 
 .. list-table::
    :header-rows: 1
@@ -387,29 +391,29 @@ bench stops at 55 us; the release run read 14.78, 14.81, 14.98 and 14.75 uA over
      - ff_hot
      - ff_hot_low_supply
    * - I0 at 30 us (uA)
-     - 14.42
-     - 10.07
+     - 14.43
+     - 10.55
      - 14.60
-     - 14.41
+     - 14.39
    * - I0 over 45 to 55 us (uA)
-     - 14.96
-     - 15.18
-     - 15.10
-     - 14.89
+     - 14.92
+     - 15.25
+     - 15.07
+     - 14.87
    * - held I0, model bench operating point (uA)
-     - 14.34
-     - 14.08
+     - 14.35
+     - 14.09
      - 14.52
-     - 14.31
+     - 14.32
 
 At ss_cold the loop is still coming out of its power-up overshoot at 45 to 55 us, 8%
-above its held current (5% at 60 to 70 us in the release run). While the crystal builds up, the mean current also runs a few
+above its held current. While the crystal builds up, the mean current also runs a few
 percent above the held value at the other corners.
 
 The self-biased slicer rests with clk low and starts toggling once the gate amplitude
 passes its designed offset (11.6 mV at tt, 9.3 to 21.4 mV over the corners, model
-bench). With the Q 1,000 crystal of the startup bench, the clock is steady 29.8 to
-35.8 us after the ramp (extracted, startup row). A late ibias (50 us after the supply)
+bench). With the Q 1,000 crystal of the startup bench, the clock is steady 26.5 to
+33.3 us after the ramp (extracted, startup row). A late ibias (50 us after the supply)
 gave a steady clock 40.3 to 59.0 us after ibias (extracted, ``make review-startup``,
 run with the slicer as it was before its rest offset was raised and with the bias loop
 before its redesign for noise, and not run again since; at ff_hot_low_supply that run stops at the end of ibias's ramp with "timestep too
@@ -418,7 +422,7 @@ design notes).
 
 The production crystal, at Q 50,000, is too slow for a transistor run. The model, on
 parameters from each corner's block runs (``make curves``, bench model_start, on the
-circuits of commit 023ac3e), gives:
+circuits of commit 1a98ff2), gives:
 
 .. list-table::
    :header-rows: 1
@@ -440,24 +444,24 @@ circuits of commit 023ac3e), gives:
      - 4.25
    * - final gate amplitude, normal mode (mV)
      - 601
-     - 568
+     - 569
      - 608
      - 578
    * - first clk edge, test mode (ms)
-     - 4.70
-     - 3.58
+     - 4.68
+     - 3.56
      - 6.15
-     - 6.57
+     - 6.71
    * - 90% of the final amplitude, test mode (ms)
-     - 7.73
-     - 6.43
-     - 9.24
-     - 9.62
+     - 7.70
+     - 6.41
+     - 9.23
+     - 9.79
    * - final gate amplitude, test mode (mV)
-     - 224
-     - 215
+     - 225
+     - 216
      - 222
-     - 213
+     - 210
 
 .. image:: picxo_startup.png
 
@@ -547,9 +551,9 @@ every corner, so the self-test finds a core that has lost most of its margin, no
 that only misses the rneg row. In the model the normal-mode Rneg is 2.7 times the
 test-mode one near the screen and 2.3 times at the nominal current (389 against 169
 ohm), because Rneg does not scale in proportion to the core's transconductance. On the
-transistors, the rneg bench with test high gives 133.2 to 219.7 ohm over the corners,
-against 325.0 to 473.8 ohm with test low (own row rneg_test, at least 90 ohm), so the
-transistor circuit sits at 2.2 times the screen or more. The selftest bench's weak
+transistors, the rneg bench with test high gives 155.1 to 223.8 ohm over the corners,
+against 353.8 to 464.7 ohm with test low (own row rneg_test, at least 90 ohm), so the
+transistor circuit sits at 2.6 times the screen or more. The selftest bench's weak
 parts all fail:
 
 .. list-table::
@@ -599,8 +603,8 @@ which sits in series with the motional arm, added to Rm's own 4kT Rm, over 4kT R
 the flicker corner of the core current with the bias loop closed, where a fit of a white
 and a 1/f part between 10 Hz and the spectrum's lowest point meets. Both come from .noise
 runs in the model bench. The thermal floor is the same expression with F = 1 and no
-flicker term. The table is the model bench of the release run of commit 023ac3e;
-the estimate sits 4.8 to 5.5 dB above the floor at every corner.
+flicker term. The table is the model bench of the sign-off run of commit 1a98ff2;
+the estimate sits 4.9 to 5.5 dB above the floor at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -612,24 +616,24 @@ the estimate sits 4.8 to 5.5 dB above the floor at every corner.
      - ff_hot_low_supply
    * - noise factor F (dB)
      - 4.87
-     - 5.01
+     - 5.02
      - 4.66
      - 4.47
    * - flicker corner f_c (Hz)
+     - 94
+     - 114
+     - 94
      - 95
-     - 124
-     - 90
-     - 91
    * - power in the crystal (uW)
-     - 1.00
-     - 0.95
+     - 1.01
+     - 0.96
      - 0.97
      - 0.88
    * - loaded Q
      - 38,900
      - 39,600
      - 37,700
-     - 37,900
+     - 37,800
    * - thermal floor at 1 kHz (dBc/Hz)
      - -146.7
      - -147.6
@@ -637,7 +641,7 @@ the estimate sits 4.8 to 5.5 dB above the floor at every corner.
      - -145.3
    * - phase noise at 1 kHz, estimate (dBc/Hz)
      - -141.4
-     - -142.0
+     - -142.1
      - -140.7
      - -140.5
 
@@ -668,7 +672,11 @@ test_edge_vgd).
 cycle is 48.9 to 52.3% with the production crystal (clock bench, both modes).
 
 **amp and amp_ref.** Read the difference with a high-impedance input (a comparator or an
-ADC buffer); amp minus amp_ref is 0.52 to 0.62 of the peak gate amplitude.
+ADC buffer). At the normal-mode amplitude (543 to 586 mV with the Q 1,000 crystal) amp
+minus amp_ref is 0.55 to 0.62 of the peak gate amplitude (row detector_transfer). The
+ratio falls at lower amplitudes (0.23 at 92.5 mV at tt, detector bench), so in test mode,
+near 210 to 225 mV of gate amplitude, take the amplitude from the detector curve below,
+not from that ratio.
 
 Curves
 ------
@@ -689,15 +697,15 @@ Core current noise with the loop closed and opened, .noise estimate:
 
 .. image:: picxo_noise.png
 
-Detector transfer, amp minus amp_ref against the peak gate amplitude (schematic of the
-detector):
+Detector transfer, amp minus amp_ref against the peak amplitude at xg (schematic of the
+detector, xg driven through 2 kohm and 2 pF):
 
 .. image:: picxo_detector.png
 
 Layout
 ------
 
-picxo_colpitts (140.3 by 155.0 um) and picxo_bias_loop (467.1 by 222.4 um) are drawn by
+picxo_colpitts (140.3 by 155.0 um) and picxo_bias_loop (467.1 by 226.4 um) are drawn by
 the Magic scripts under layout/ and pass DRC and LVS in their own sign-off
 configurations. The mirror, detector and slicer are not drawn yet. The pictures are
 generated from the GDS by ``tools/layout_png.py``.
@@ -709,7 +717,7 @@ generated from the GDS by ``tools/layout_png.py``.
 Unmet figures
 -------------
 
-None: every row meets its limit in the release run of commit 023ac3e. The noise cut of
-the bias loop, pending until that commit, is met by the amplifier's redesign for noise;
+None: every row meets its limit in the sign-off run of commit 1a98ff2. The noise cut of
+the bias loop, pending until commit 023ac3e, is met by the amplifier's redesign for noise;
 its eight recorded attempts are in the design notes ("Recorded attempts at missed rows")
 and the share of each device in the closed-loop noise is in the design review.

@@ -7,8 +7,11 @@
 // source and drain turns that transconductance into Rneg. The bias loop settles the held
 // current after power-up and after each test edge, and clk toggles while A exceeds the
 // slicer's threshold. Phase noise follows Leeson's expression at the steady amplitude.
-// The defaults are the parameters that the model bench printed at tt on the extracted
-// core, typed in; each corner's run passes its own.
+// The defaults date from commit 4f73dff, before the bias loop's redesign for noise, and
+// the self-test benches run on them. They are older than the circuit: the model bench's
+// print at tt on the present extracted core differs most in C2_F, GS_S and
+// FLICKER_CORNER_HZ. The model bench passes each corner's own parameters, and
+// model_amplitude holds on those.
 module picxo_model #(
   parameter real FREQ_HZ    = 16.0e6,   // frequency the crystal runs at in the circuit
   parameter real Q          = 50.0e3,   // crystal's unloaded Q

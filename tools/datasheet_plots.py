@@ -108,8 +108,10 @@ def plot_detector(curves, out):
     for corner in CORNERS:
         log = run_folder(curves, "detector", corner) / "run.log"
         readings = [printed(log, f"det_read_{a}mv") for a in amplitudes]
-        axis.plot(amplitudes, readings, STYLE[corner] + "o", ms=3, lw=1, label=corner)
-    axis.set_xlabel("peak gate amplitude (mV)")
+        # the bench drives xg through 2 kohm and 2 pF, so plot what reached xg
+        at_xg = [0.0] + [printed(log, f"xg_amp_{a}mv") for a in amplitudes[1:]]
+        axis.plot(at_xg, readings, STYLE[corner] + "o", ms=3, lw=1, label=corner)
+    axis.set_xlabel("peak amplitude at xg (mV)")
     axis.set_ylabel("amp - amp_ref (mV)")
     axis.legend(fontsize=7)
     save(fig, out / "picxo_detector.png")

@@ -1,11 +1,11 @@
 # PICXO
 
 PICXO is a 16 MHz crystal oscillator for the reference of a low-power SKY130 radio. It
-draws about 58 uA from 1.6 to 1.95 V (57.9 uA at tt, supply bench of the run below). The
+draws about 58 uA from 1.6 to 1.95 V (57.7 uA at tt, supply bench of the run below). The
 crystal hangs from the xg pin to ground, and a single NMOS in a Colpitts connection
 presents at least 300 ohm of negative resistance to its 60 ohm motional arm at every
 corner. A dc-coupled bias loop after Rohde senses the core's source current, holds it at
-about 14.4 uA (14.34 uA at tt, operating point of the model bench in the same run)
+about 14.4 uA (14.35 uA at tt, operating point of the model bench in the same run)
 through a resistor ratio from the host's 1 uA, and feeds the core's low-frequency noise
 back to the gate in antiphase. A peak detector reports the amplitude, a self-biased
 slicer gives the clock, and a five-leg mirror sets every current and drops the core to
@@ -40,50 +40,49 @@ model of the oscillator serves the chip's own simulations. The datasheet is
 | test | input | CMOS | high: core at 0.4 times its current |
 | clk | output | CMOS | 16 MHz clock into at most 50 fF, low while the crystal is still |
 | amp | output | analog | peak-follower output |
-| amp_ref | output | analog | replica output; amp minus amp_ref reads 0.55 to 0.62 of the peak gate amplitude (row detector_transfer) |
+| amp_ref | output | analog | replica output; at the normal-mode amplitude (543 to 586 mV, Q 1,000 crystal) amp minus amp_ref reads 0.55 to 0.62 of the peak gate amplitude (row detector_transfer), less at lower amplitudes (datasheet) |
 
 The self-test block has its own pins (tck, rst_n, start, clk_xo, test_mode, done, pass);
 the datasheet gives them with the test's sequence and the screen it makes.
 
 ## Results
 
-The table is the release run of commit 023ac3e (`signoff run --release` on each of the
-three configurations, 2026-12-25), whose cells, model and logic are those of this tree.
-Since then (commit 223496c) the drawn core is simulated from Magic's netlist with each
-transistor's fingers merged into one instance, and four benches start nearer the state
-they read; the rows that moved are given after the table. picxo_colpitts and picxo_bias_loop are drawn, so every
-row simulates them from their extracted layouts; the mirror, detector and slicer are
-simulated from their schematics with estimated wire loads. "Extracted core" below means
-exactly that mix. Corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, high passives),
-ff_hot (1.95 V, 85 C, low passives) and ff_hot_low_supply (1.6 V, 85 C, low passives).
-Rows marked own are the project's, beside the specification's.
+The table is the sign-off run of commit 1a98ff2 (`make signoff` on each of the four
+configurations, 2026-12-26), whose cells, benches, model and logic are those of this tree.
+picxo_colpitts and picxo_bias_loop are drawn, so every row simulates them from their
+extracted layouts, Magic's netlist with each transistor's fingers merged into one
+instance; the mirror, detector and slicer are simulated from their schematics with
+estimated wire loads. "Extracted core" below means exactly that mix. Corners: tt (1.8 V,
+27 C), ss_cold (1.6 V, -40 C, high passives), ff_hot (1.95 V, 85 C, low passives) and
+ff_hot_low_supply (1.6 V, 85 C, low passives). Rows marked own are the project's, beside
+the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | Source |
 |---|---|---|---|---|---|---|
-| rneg, negative resistance at 16 MHz, C0 included (ohm) | at least 300 | 410.9 | 464.3 | 366.1 | 353.7 | extracted core |
-| rneg_test (own), the same with test high (ohm) | at least 90 | 186.9 | 223.1 | 160.1 | 154.3 | extracted core |
-| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.398 to 0.405 | 0.398 to 0.405 | 0.398 to 0.407 | 0.393 to 0.415 | extracted core |
-| supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.9 | | | | extracted core |
-| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 574.8 | 543.2 | 584.6 | 552.2 | extracted core |
-| kick_settled (own), change over the last 10 us (%) | -1 to 1 | 0.31 | 0.33 | 0.30 | 0.22 | extracted core |
-| phase_margin of the bias loop (deg) | at least 55 | 81.4 | 81.7 | 81.0 | 80.8 | extracted core |
-| noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 21.6 | 21.9 | 21.1 | 21.0 | extracted core |
+| rneg, negative resistance at 16 MHz, C0 included (ohm) | at least 300 | 411.1 | 464.7 | 366.2 | 353.8 | extracted core |
+| rneg_test (own), the same with test high (ohm) | at least 90 | 187.7 | 223.8 | 161.2 | 155.1 | extracted core |
+| test_ratio, 20 mismatch samples a corner | 0.36 to 0.44 | 0.401 to 0.407 | 0.400 to 0.408 | 0.402 to 0.408 | 0.402 to 0.408 | extracted core |
+| supply_current, oscillating, clk into 50 fF (uA) | at most 60 | 57.7 | | | | extracted core |
+| amplitude, peak gate amplitude after a kick (mV) | 200 to 600 | 575.8 | 543.4 | 585.8 | 555.2 | extracted core |
+| kick_settled (own), change over the last 10 us (%) | -1 to 1 | 0.20 | 0.33 | 0.16 | -0.27 | extracted core |
+| phase_margin of the bias loop (deg) | at least 55 | 82.6 | 82.6 | 82.2 | 82.1 | extracted core |
+| noise_cut at 1 kHz, .noise estimate (dB) | at least 20 | 21.5 | 21.8 | 20.9 | 20.8 | extracted core |
 | clock_tt and clock, cycles in 16 us | 254 to 258 | 255 | 255 | 255 | 255 | extracted core |
 | clock_test (own), cycles in 16 us, test high | 254 to 258 | 255 | 255 | 255 | 255 | extracted core |
-| startup, supply ramp to a steady clock (us) | at most 100 | 29.8 | 35.3 | 31.7 | 35.8 | extracted core |
-| model_amplitude, model against transistors (%) | at most 10 | 0.40 | 0.88 | 0.45 | 1.68 | model, extracted core |
-| phase_noise (stretch), Leeson at 1 kHz (dBc/Hz) | at most -130 | -141.4 | -142.0 | -140.7 | -140.5 | model |
-| detector_transfer (own) | 0.3 to 0.7 | 0.590 | 0.622 | 0.551 | 0.545 | extracted core |
-| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.28 | 0.88 | 1.63 | 1.27 | extracted core |
-| test_edge_residual (own), 150 us after the edge (mV) | at most 1 | 0.102 | 0.080 | 0.138 | 0.073 | extracted core |
-| test_edge_switch (own), switch gate there (V) | at most 0.2 | 1.8e-4 | 3.8e-5 | 4.7e-5 | 1.0e-4 | extracted core |
-| filter_residual_match and filter_switch_match (own), 20 samples (mV, V) | at most 1, 0.2 | 0.112, 2.3e-4 | 0.081, 9.6e-5 | 0.148, 2.6e-4 | 0.100, 1.6e-4 | extracted core |
-| hold_start_residual and hold_start_switch (own), four starts (mV, V) | at most 1, 0.2 | 0.084, 1.2e-4 | 0.062, 8.2e-5 | 0.113, 7.9e-5 | 0.076, 1.2e-4 | extracted core |
+| startup, supply ramp to a steady clock (us) | at most 100 | 26.5 | 32.7 | 29.3 | 33.3 | extracted core |
+| model_amplitude, model against transistors (%) | at most 10 | 0.50 | 0.79 | 0.20 | 0.70 | model, extracted core |
+| phase_noise (stretch), Leeson at 1 kHz (dBc/Hz) | at most -130 | -141.4 | -142.1 | -140.7 | -140.5 | model |
+| detector_transfer (own) | 0.3 to 0.7 | 0.591 | 0.622 | 0.552 | 0.547 | extracted core |
+| test_edge_vgd (own), M1's largest gate-drain voltage (V) | at most 1.95 | 1.28 | 0.87 | 1.62 | 1.27 | extracted core |
+| test_edge_residual (own), 150 us after the edge (mV) | at most 1 | 0.108 | 0.078 | 0.141 | 0.100 | extracted core |
+| test_edge_switch (own), switch gate there (V) | at most 0.2 | 1.3e-4 | 6.2e-5 | 4.2e-5 | 8.1e-5 | extracted core |
+| filter_residual_match and filter_switch_match (own), 20 samples (mV, V) | at most 1, 0.2 | 0.111, 1.5e-4 | 0.083, 1.1e-4 | 0.153, 2.0e-4 | 0.105, 1.4e-4 | extracted core |
+| hold_start_residual and hold_start_switch (own), four starts (mV, V) | at most 1, 0.2 | 0.087, 9.4e-5 | 0.064, 5.1e-5 | 0.117, 4.0e-5 | 0.080, 3.4e-5 | extracted core |
 | detector_zero_match (own), 20 samples (mV) | -20 to 20 | -5.0 to 5.9 | -5.0 to 5.9 | -5.1 to 5.9 | -5.1 to 5.9 | schematic |
 | detector_400_match (own), 20 samples | 0.3 to 0.7 | 0.471 to 0.497 | 0.510 to 0.538 | 0.428 to 0.453 | 0.428 to 0.454 | schematic |
 | slicer_rest rows (own), 20 samples: clk edges, clk level (V), current (uA) | 0, at most 0.2, at most 15 | 0, 1.3e-7, 12.7 | 0, 5.8e-8, 12.0 | 0, 7.1e-7, 13.3 | 0, 5.4e-7, 12.3 | schematic |
-| slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 49.6 to 52.1 | 48.2 to 50.9 | 48.8 to 51.6 | 46.9 to 50.2 | schematic |
-| model_test_ratio (own), test-mode ratio the model is given | 0.36 to 0.44 | 0.403 | 0.403 | 0.405 | 0.410 | extracted core, operating points |
+| slicer_duty_match (own), duty at 200 mV, 20 samples (%) | 45 to 55 | 49.7 to 52.1 | 48.3 to 51.3 | 48.9 to 51.6 | 46.9 to 50.3 | schematic |
+| model_test_ratio (own), test-mode ratio the model is given | 0.36 to 0.44 | 0.405 | 0.404 | 0.405 | 0.405 | extracted core, operating points |
 | selftest_bench, failed checks in Icarus and Verilator | 0 | 0 | | | | RTL around the model |
 | selftest_screen (own), smallest passing test-mode Rneg (ohm) | at least 55 | 60.2 | | | | RTL around the model |
 | selftest_reset, outputs unknown after reset | 0 | 0 | | | | RTL, Icarus |
@@ -91,34 +90,31 @@ Rows marked own are the project's, beside the specification's.
 | flow_violations | 0 | 0 | | | | sky130hd flow |
 
 The slicer_rest_settle row (ripple of the self-biased stage at rest) reads 0.0004 mV at
-most. picxo, picxo_colpitts and picxo_bias_loop each end SIGNOFF PASS in that run, with
-DRC, LVS, the core's own negative resistance and the amplifier's dc gain (72.0 to
-73.1 dB) in the two drawn blocks: PICXO is signed off for release; `signoff/pending` holds
-only the project's own row for CI's CPU budget (below). The core's negative resistance alone, with its bias set by dc sources, is 466.2
-to 588.7 ohm (worst at ff_hot_low_supply). That bench leaves out the error amplifier's
-input capacitance at xs (2.8 to 3.3 pF at 16 MHz, the xg_load bench of `make review-xg` on
-the schematic of the same pair),
-which adds to C2 in the whole circuit and accounts for most of the difference from
-rneg's 353.7 ohm. The four planted faults are each caught: Rref wired with half its units
-(row rneg), a mirror leg left on in test mode (row model_test_ratio), a count window of 15
+most. The own row test_ratio_crossing holds the test-mode ratio at ff, 1.6 V, 85 C with
+high passives, the crossing where the amplifier's pair has the least headroom with test
+high: 0.400 to 0.407 over 20 samples (picxo_crossings.toml). picxo, picxo_colpitts,
+picxo_bias_loop and picxo_crossings each end SIGNOFF PASS in that run, with DRC, LVS,
+the core's own negative resistance and the amplifier's dc gain in the two drawn blocks
+(74.6 to 76.1 dB, and 68.5 to 74.2 dB with the test-mode Iref of 0.4 uA, own row
+amp_dc_gain_test, at the four corners and that crossing). `signoff/pending` holds only
+the tuning array, which the specification announces as later work and which is not
+built yet. The core's negative resistance alone,
+with its bias set by dc sources, is 466.2 to 588.7 ohm (worst at ff_hot_low_supply).
+That bench leaves out the error amplifier's input capacitance at xs (2.8 to 3.3 pF at
+16 MHz, the xg_load bench of `make review-xg` on the schematic of the same pair), which
+adds to C2 in the whole circuit and accounts for most of the difference from rneg's
+353.8 ohm. The four planted faults are each caught: Rref wired with half its units (row
+rneg), a mirror leg left on in test mode (row model_test_ratio), a count window of 15
 tck periods in the self-test (row selftest_bench) and M1's p-well left untied in the
 layout (LVS).
 
-The fresh-clone CI run of commit 223496c (`.ci/run`, 2026-12-25) ends SIGNOFF PASS for all
-three configurations. The merged netlist gives one mismatch draw a device and the kick
-starts nearer its end, so these figures differ from the table's (tt, ss_cold, ff_hot,
-ff_hot_low_supply): amplitude 575.6, 542.9, 585.6 and 555.3 mV; kick_settled 0.20, 0.35,
-0.12 and -0.33% from 25-35 to 35-45 us; detector_transfer 0.591, 0.622, 0.552 and 0.547;
-test_ratio 0.390 to 0.419 over the 80 samples; supply_current 57.7 uA; model_amplitude
-0.41, 0.85, 0.41 and 1.74%; slicer_duty_match 49.7 to 52.1, 48.3 to 51.3, 48.9 to
-51.6 and 46.9 to 50.3%; the residual rows 0.063 to 0.147 mV and the switch gates
-0.37 mV at most. The other rows agree with the table to its printed digit.
-
 A whole `.ci/run` should take at most 100 CPU-minutes of ngspice analysis, the faults'
-reruns included; it prints its total. The fresh-clone CI run of commit 223496c printed
-108.2 CPU-minutes in 77 minutes of wall time, two ngspice runs at a time (275.3 for
-the same rows at commit 4e7c5cb). The budget is still unmet and stands on the pending
-list; the design notes give each bench's share and what takes the time.
+reruns included; it prints its total. The sign-off run of commit 1a98ff2 printed 55.6
+CPU-minutes on this project's 8-core machine, four ngspice runs at a time, and the
+fresh-clone CI run of commit d0d7462 on the same kind of machine printed 46.5. The run
+of commit 223496c printed 108.2 on a machine about 2.3 times slower, so the budget is met
+only on machines within about 1.8 times this one's speed. The design notes give each
+bench's share and how much the machine's own speed moves the total.
 
 ## Using it
 
@@ -129,7 +125,8 @@ transistor's fingers merged (`make pex`), runs `signoff run` two ngspice runs at
 on each configuration in signoff/ (the
 whole circuit with the model, the self-test logic and its flow in picxo.toml, and each
 drawn block with its DRC, LVS and extraction in picxo_colpitts.toml and
-picxo_bias_loop.toml), and prints `signoff/pending`. `.ci/run` calls `make test`, prints
+picxo_bias_loop.toml, and the rows held at crossings of the corners in
+picxo_crossings.toml), and prints `signoff/pending`. `.ci/run` calls `make test`, prints
 the ngspice analysis time of every bench and fault rerun with the total, and is what CI
 runs.
 
@@ -156,7 +153,7 @@ review under doc/ hold what they found.
 | model/ | picxo_model.sv, the real-number model, and startup.sv, its start-up record with the production crystal |
 | rtl/ | picxo_selftest.sv, the self-test logic |
 | flow/ | the self-test's ORFS configuration, constraints and flow hooks |
-| signoff/ | the locked limits, one configuration for the whole circuit and one for each drawn block, and the pending list |
+| signoff/ | the locked limits, one configuration for the whole circuit, one for each drawn block and one for crossings of the corners, and the pending list |
 | tests/ | unit tests of clock_edges.py and model.py, the self-test's testbenches, and the planted faults |
 | tools/ | analysis_time.py (CI's time report), review_config.py, layout_png.py and datasheet_plots.py |
 | doc/ | datasheet, design review, design notes, and the generated curves and layout pictures |
