@@ -81,7 +81,7 @@ review-loop:
 	done
 
 # R2: ibias 50 us after the supply ramp; the test edge is the testedge bench
-review-startup:
+review-startup: pex
 	for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) startup --corner $$c --at ibias_delay=50u --out build/review/late_ibias_$$c; \
 	done
@@ -91,18 +91,25 @@ review-noise:
 	python3 tools/review_config.py crossings
 	signoff sim build/review/crossings/review.toml polynoise --corner tt --out build/review/polynoise
 
-# R1 and the crossings of the corners: rneg hot with high capacitance, kick cold with
-# low capacitance, fast and hot at 1.6 V; rneg and the cold kicks over an I0 sweep
-# (ibias 0.9, 1.0, 1.1 uA), the fast kick at 1.0 uA
-review-crossings:
+# R1 and the crossings of the corners, on the extracted core: rneg in both modes hot with
+# high capacitance, cold with low, fast and hot at 1.6 V with either passive corner, fast
+# and hot with high passives, slow and hot at 1.6 V with high passives, over an I0 sweep
+# (ibias 0.9, 1.0, 1.1 uA); the cold kicks over the same sweep; the kicks where the
+# amplitude is highest (fast and hot, high passives) and at 1.6 V, at 1.0 uA
+CROSSINGS := ff_hot_hicap ss_cold_locap tt_cold_locap ff_hot_lowvdd ff_hot_high_passives \
+	ff_hot_lowvdd_high_passives ss_hot_lowvdd_high_passives
+
+review-crossings: pex
 	python3 tools/review_config.py crossings
-	for c in ff_hot_hicap ss_cold_locap tt_cold_locap ff_hot_lowvdd; do \
-	  signoff sim build/review/crossings/review.toml rneg --corner $$c --at ibias=0.9u,1u,1.1u --out build/review/crossings/rneg_$$c; \
+	for c in $(CROSSINGS); do \
+	  signoff sim build/review/crossings/review.toml rneg --corner $$c --at ibias=0.9u,1u,1.1u --at test_level=0,1 --out build/review/crossings/rneg_$$c; \
 	done
 	for c in ss_cold_locap tt_cold_locap; do \
 	  signoff sim build/review/crossings/review.toml kick --corner $$c --at ibias=0.9u,1u,1.1u --out build/review/crossings/kick_$$c; \
 	done
-	signoff sim build/review/crossings/review.toml kick --corner ff_hot_lowvdd --out build/review/crossings/kick_ff_hot_lowvdd
+	for c in ff_hot_lowvdd ff_hot_high_passives; do \
+	  signoff sim build/review/crossings/review.toml kick --corner $$c --out build/review/crossings/kick_$$c; \
+	done
 
 # V1: real part of the admittance each block presents at xg at 16 MHz, at rest
 review-xg:

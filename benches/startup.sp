@@ -17,13 +17,24 @@ xxtal xg 0 xtal_q1k
 .save v(xslc.s2) i(vxd)
 * The clock settles 30 to 36 us after the ramp; 55 us leaves about 300 steady periods,
 * and cut at 55 us the s2 record of a 70 us run gave the same start-up time at every
-* corner (extracted core with merged fingers)
+* corner (extracted core with merged fingers). A late ibias moves the run and its
+* current readings out by the delay, which vdelay carries into the control block.
+vdelay delay 0 {ibias_delay}
+.save v(delay)
+.tran 2n {55u + ibias_delay} 0 2n uic
 .control
-tran 2n 55u 0 2n uic
-meas tran i0_30 avg i(vxd) from=29u to=31u
-meas tran i0_end avg i(vxd) from=45u to=55u
+run
+let late = v(delay)[0]
+let t29 = 29u + late
+let t31 = 31u + late
+let t45 = 45u + late
+let t55 = 55u + late
+meas tran i0_30 avg i(vxd) from=$&t29 to=$&t31
+meas tran i0_end avg i(vxd) from=$&t45 to=$&t55
 let i0_30us_ua = 1e6 * i0_30
 let i0_end_ua = 1e6 * i0_end
+let ibias_delay_us = 1e6 * late
+echo "ibias_delay_us = $&ibias_delay_us"
 echo "i0_30us_ua = $&i0_30us_ua"
 echo "i0_end_ua = $&i0_end_ua"
 * periods are read at s2, the slicer node that drives clk: its slow edges are

@@ -43,8 +43,8 @@ slicer needs 7.6 to 22.9 mV of gate amplitude before it clocks.
 The detector's own bench drives xg through 2 kohm and 2 pF, so at 16 MHz the gate sees
 about 0.93 of the source's amplitude. At tt it gives 21, 69, 193 and 326 mV of amp minus
 amp_ref for 92.5, 185, 370 and 555 mV of peak amplitude at xg (100, 200, 400 and 600 mV
-at the source) at a gate dc level of 1.0 V, and the same 193 mV for the 370 mV step with
-the dc level at 0.6 V or at 1.45 V (detector bench of ``make blocks``, schematic). The
+at the source) at a gate dc level of 1.0 V, and the same 193 mV for the 400 mV source step
+with the dc level at 0.6 V or at 1.45 V (detector bench of ``make blocks``, schematic). The
 ratio therefore falls with the amplitude, from 0.59 at 555 mV to 0.23 at 92.5 mV. The slicer's own bench gives one clk edge pair a cycle at
 80, 200 and 600 mV at every corner, with a duty cycle of 49.1 to 51.2% at 200 mV and
 43.5 to 52.5% at 80 mV (slicer bench, schematic, nominal runs of the slicer of this
@@ -414,11 +414,8 @@ The self-biased slicer rests with clk low and starts toggling once the gate ampl
 passes its designed offset (11.6 mV at tt, 9.3 to 21.4 mV over the corners, model
 bench). With the Q 1,000 crystal of the startup bench, the clock is steady 26.5 to
 33.3 us after the ramp (extracted, startup row). A late ibias (50 us after the supply)
-gave a steady clock 40.3 to 59.0 us after ibias (extracted, ``make review-startup``,
-run with the slicer as it was before its rest offset was raised and with the bias loop
-before its redesign for noise, and not run again since; at ff_hot_low_supply that run stops at the end of ibias's ramp with "timestep too
-small", and the figure there is from the same deck with a 1 ns maximum step, see the
-design notes).
+gave a steady clock 39.0 to 47.0 us after ibias, with I0 at 10.2 to 14.6 uA 30 us after
+ibias (extracted, ``make review-startup`` on the circuits of commit 1a98ff2).
 
 The production crystal, at Q 50,000, is too slow for a transistor run. The model, on
 parameters from each corner's block runs (``make curves``, bench model_start, on the
@@ -657,8 +654,8 @@ are not needed, because C1 and C2 are on chip, and the macro has no frequency tr
 **ibias.** Drive 1.0 uA into ibias from the host's reference. The pin is the gate and
 drain of an NMOS diode to vss, so the source must reach one gate-source voltage above
 ground. Every current in the macro scales with it. ibias may arrive after the supply;
-the clock was steady within 40 to 59 us of ibias (``make review-startup``, run before
-the bias loop's redesign for noise, see Start-up).
+the clock was steady within 39 to 47 us of ibias (``make review-startup``, see
+Start-up).
 
 **test.** Tie test low in normal use, or drive it from picxo_selftest's test_mode. It is a
 CMOS input to the mirror's switches and must not float. After a test edge the
@@ -720,4 +717,6 @@ Unmet figures
 None: every row meets its limit in the sign-off run of commit 1a98ff2. The noise cut of
 the bias loop, pending until commit 023ac3e, is met by the amplifier's redesign for noise;
 its eight recorded attempts are in the design notes ("Recorded attempts at missed rows")
-and the share of each device in the closed-loop noise is in the design review.
+and the share of each device in the closed-loop noise is in the design review. The
+tuning array for pulling, which the specification announces as later work, is not built
+yet and stands on the pending list.

@@ -153,12 +153,13 @@ device sees 0.34 V more across it in test mode.
 
 **The pair left saturation with test high at a crossing.** With test high, xs and vreff
 sit at 0.24 to 0.32 V and the pair's tail one source-gate voltage above them. The loads'
-53 kohm dropped 0.21 V, more with high resistors, and held n1 up, so at ff, 1.6 V, 85 C
+53 kohm dropped about 0.21 V (4 uA each), more with high resistors, and held n1 up, so at ff, 1.6 V, 85 C
 with high passives the input device on xs had 3.6 to 48 mV across it (testmode, 20
 samples, extracted core of commit d0d7462). The first stage lost its gain and the
 test-mode ratio read 0.217 to 0.391, 6 of 20 below 0.36. The four locked corners passed,
 because ff there has low passives. At the kit's fs corner at 85 C the same state went
-further: with test high the loop settled with M1 off (0.02 uA, testhold, schematic).
+further: with test high the loop settled with M1 nearly off (0.02 uA of core current at
+fs, 1.6 V, high passives and 0.35 uA at fs, 1.8 V, typical passives; testhold, schematic).
 
 The degeneration is now two 27.5 um units a side (26 kohm, about 0.1 V), and the second
 stage 32/4 instead of 8/4, so that o1 follows n1 down. A sweep on the schematic
@@ -174,6 +175,56 @@ test_ratio_crossing (signoff/picxo_crossings.toml) and amp_dc_gain_test hold the
 the extracted core, fs at 85 C now reads a ratio of 0.400 at 1.6 V with high passives and
 0.403 at 1.8 V, and a power-up with test high there runs at 5.7 and 5.8 uA (scratch
 runs).
+
+**Crossings and a late ibias on the present amplifier.** ``make review-crossings`` and
+``make review-startup`` were run again on the circuits of commit 1a98ff2 (extracted
+core, the crossings now with test high too). Every crossing keeps rneg above 300 ohm and
+the test-high figure above 90 ohm over the whole ibias sweep; the least is at ss, 1.6 V,
+85 C with high passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (rneg bench)
+     - rneg at ibias 0.9, 1.0, 1.1 uA (ohm)
+     - test high (ohm)
+   * - ff, 1.95 V, 85 C, low R, high C
+     - 332.6, 361.9, 389.5
+     - 139.1, 154.6, 169.8
+   * - ss, 1.6 V, -40 C, high R, low C
+     - 433.3, 460.5, 483.5
+     - 210.4, 231.1, 251.0
+   * - tt, 1.8 V, -40 C, high R, low C
+     - 448.7, 476.5, 500.7
+     - 219.1, 240.4, 260.9
+   * - ff, 1.6 V, 85 C, low passives
+     - 326.5, 353.8, 379.1
+     - 139.9, 155.1, 170.1
+   * - ff, 1.95 V, 85 C, high passives
+     - 335.3, 364.0, 391.0
+     - 143.5, 159.0, 174.2
+   * - ff, 1.6 V, 85 C, high passives
+     - 322.4, 349.9, 375.3
+     - 137.9, 152.9, 167.7
+   * - ss, 1.6 V, 85 C, high passives
+     - 316.4, 343.4, 368.1
+     - 135.8, 150.6, 165.2
+
+The kicks (35 to 45 us window, drift over the last 10 us in brackets) read 509.5,
+552.2 and 594.4 mV at ss, -40 C, high R, low C for ibias of 0.9, 1.0 and 1.1 uA
+(-0.97, 0.21, 0.73%); 536.5, 583.0 and 629.5 mV at tt, -40 C, high R, low C (-0.79,
+0.24, 0.70%); 556.6 mV at ff, 1.6 V, 85 C, low passives (-0.28%) and 591.9 mV at ff,
+1.95 V, 85 C, high passives (0.57%), where the amplitude is still rising and sits near the
+600 mV ceiling as before the change (592.5 mV in the same window on the circuit of
+d0d7462). At the nominal ibias every crossing stays within 200 to 600 mV; with 10% more
+ibias, which the specification does not allow, the tt cold crossing passes 600 mV.
+
+With ibias 50 us after the supply ramp the clock is steady 39.0 us after ibias at tt,
+46.5 at ss_cold, 42.6 at ff_hot and 47.0 at ff_hot_low_supply (89.0 to 97.0 us from the
+ramp), with I0 at 14.41, 10.18, 14.57 and 14.38 uA 30 us after ibias. The run now
+completes at ff_hot_low_supply as well. The startup bench runs 55 us past ibias and
+reads its currents from ibias, so that a late ibias gets the same windows; before this,
+its 55 us run ended 5 us after a late ibias and the review target had no clock to read.
 
 **The slicer's first stage looked inductive at xg.** An AC run of each block's
 admittance at xg at 16 MHz (``make review-xg``, xg_load bench, schematic) put the first
@@ -312,8 +363,9 @@ the same point; it completed with a 1 ns maximum step, with Gear integration, wi
 2 us ibias ramp, and when the run ended at 53 us. The three complete 120 us runs agree
 on I0 80 us after the ramp (14.45 uA in each) and within 0.4% at the end, so we take the
 stop as the trapezoidal solver's at the ramp's corner, not as an event in the circuit;
-the solver's failure itself was not explained. ``make review-startup`` still runs the
-bench as CI does and stops there at that corner. With the 1 ns step the clock is steady
+the solver's failure itself was not explained. On the circuits of commit 1a98ff2 the
+same target completes at every corner (Crossings and a late ibias on the present
+amplifier). With the 1 ns step the clock is steady
 59.0 us after ibias at ff_hot_low_supply; the review run gives 40.3 us at tt, 49.2 us at
 ss_cold and 54.8 us at ff_hot (90.3 to 109.0 us from the supply ramp), with I0 at 14.4 to
 14.6 uA 30 us after ibias except at ss_cold (9.9 uA).
@@ -646,8 +698,10 @@ by a factor of two within minutes. The sign-off run of commit 1a98ff2 (``make si
 four runs at a time, 8 cores) printed 3338 s, 55.6 CPU-minutes with the faults' reruns:
 slicer_match 526 s, testmode with the new crossing row 460 s, kick 453 s, startup 400 s,
 testedge 386 s, clock 272 s, model 217 s, detector_match 203 s, slicer_rest 170 s and
-251 s for the rest. That meets the budget on this machine; on a machine as slow as that
-of 223496c the same work would print about 128. The total is therefore read with the
+251 s for the rest. The fresh-clone CI run of commit 3363458 (two runs at a time, 39
+minutes of wall time) printed 3170 s, 52.8 CPU-minutes, for the same work. That meets
+the budget on this machine; on a machine as slow as that of 223496c the same work would
+print 120 to 128. The total is therefore read with the
 machine it ran on, and the budget holds only where the machine is less than about 1.8
 times slower than this one.
 
@@ -675,8 +729,8 @@ ngspice analysis, the faults' reruns included)
   substrate capacitance, which their comments tie to the loss at xg; that is a change of
   circuit for a later issue, not a bench cut.
 
-  Measured again (commit 1a98ff2, this session's machine): 55.6 CPU-minutes, met on this
-  machine (see Benches and CI time, the CPU total moves with the machine). The row left
+  Measured again (commit 1a98ff2, this session's machine): 55.6 CPU-minutes, and 52.8 in
+  the fresh-clone CI run of 3363458, met on this machine (see Benches and CI time, the CPU total moves with the machine). The row left
   the pending list with that run.
 
 noise_cut (at least 20 dB at 1 kHz)

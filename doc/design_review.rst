@@ -36,7 +36,7 @@ First review
        amplifier's input; M1 at W/L 800.
      - Rows rneg and amplitude: rneg 313.7 ohm at worst (ff_hot), amplitude 418 to 524 mV. ``make review-crossings`` (rneg hot
        with high capacitance, kick cold with low capacitance, ibias 0.9 to 1.1 uA):
-       rneg 313 ohm hot with high capacitance at 1.0 uA (286 at 0.9 uA, 338 at 1.1 uA); kick at ss, -40 C with low capacitance 473, 523 and 569 mV for ibias of 0.9, 1.0 and 1.1 uA, at tt, -40 C with low capacitance 465, 515 and 564 mV, at ff, 1.6 V, 85 C 415 mV (1.0 uA); rneg at ff, 1.6 V, 85 C 279 ohm, missed and listed (the slicer's load on xg).
+       rneg 313 ohm hot with high capacitance at 1.0 uA (286 at 0.9 uA, 338 at 1.1 uA); kick at ss, -40 C with low capacitance 473, 523 and 569 mV for ibias of 0.9, 1.0 and 1.1 uA, at tt, -40 C with low capacitance 465, 515 and 564 mV, at ff, 1.6 V, 85 C 415 mV (1.0 uA); rneg at ff, 1.6 V, 85 C 279 ohm, missed and listed (the slicer's load on xg). Rerun on the extracted core of 1a98ff2 with more crossings and test high: rneg 343.4 ohm at worst (ss, 1.6 V, 85 C, high passives), kicks 552.2 to 591.9 mV at 1.0 uA (design notes).
    * - R2
      - serious
      - The reference low-pass in the set-point holds I0 near zero for milliseconds
@@ -211,7 +211,8 @@ Review of the first cut
        the same deck completes there with a 1 ns maximum step or Gear integration.
        Clock steady 40.3 us after ibias at tt, 49.2 us at ss_cold, 54.8 us at ff_hot and
        59.0 us at ff_hot_low_supply (1 ns step); I0 30 us after ibias 14.5, 9.9, 14.6 and
-       14.4 uA. Open as a solver stop at one corner; its cause was not explained.
+       14.4 uA. On the circuits of 1a98ff2 the run completes at every corner, clock
+       steady 39.0 to 47.0 us after ibias (design notes).
    * - V4
      - major
      - The slicer at rest conducted through its output inverter, and its duty cycle was

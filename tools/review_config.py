@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Write the configurations of the review runs under build/review/: the loop bench with Rg
-cut into N segments, and extra crossings of the corners. Each folder gets a copy of the
-cells, with picxo_colpitts retyped where the run changes it."""
+cut into N segments (schematic), and extra crossings of the corners (the drawn core
+extracted, as sign-off simulates it). Each folder gets a copy of the cells, with
+picxo_colpitts retyped where the run changes it."""
 
 import argparse
 import pathlib
@@ -21,6 +22,9 @@ CORNERS = {
     "ss_cold_locap": ("ss", 1.6, -40, "high", "low"),
     "tt_cold_locap": ("tt", 1.8, -40, "high", "low"),
     "ff_hot_lowvdd": ("ff", 1.6, 85, "low", "low"),
+    "ff_hot_high_passives": ("ff", 1.95, 85, "high", "high"),
+    "ff_hot_lowvdd_high_passives": ("ff", 1.6, 85, "high", "high"),
+    "ss_hot_lowvdd_high_passives": ("ss", 1.6, 85, "high", "high"),
 }
 
 
@@ -53,7 +57,7 @@ def corner_text(names):
     return "\n".join(out)
 
 
-def write(folder, corners, benches, segments=None):
+def write(folder, corners, benches, segments=None, extracted=False):
     folder.mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
@@ -66,6 +70,12 @@ def write(folder, corners, benches, segments=None):
         'kind = "models"', 'kit = "sky130"', "[models]",
         'no_liberty = "review run outside sign-off"', "", corner_text(corners),
         "[library]", f"cells = {CELLS!r}".replace("'", '"'), f'schematic = "{folder.relative_to(ROOT)}/{{cell}}.spice"', "",
+    ]
+    # the drawn core as sign-off simulates it (make pex)
+    for cell in ("picxo_colpitts", "picxo_bias_loop") if extracted else ():
+        config += ["[[cell]]", f'name = "{cell}"', f'layout = "build/gds/{cell}.gds"',
+                   f'extracted = "build/pex/{cell}.spice"', ""]
+    config += [
         "[spice]", 'options = "reltol=1e-4"', "",
     ]
     for name, extra in benches:
@@ -82,7 +92,7 @@ def main():
         write(ROOT / "build" / "review" / f"rg{args.segments}", ["tt", "ss_cold"], [("loop", [])], args.segments)
     else:
         write(ROOT / "build" / "review" / "crossings", list(CORNERS),
-              [("rneg", []), ("kick", []), ("loop", []), ("polynoise", [])])
+              [("rneg", []), ("kick", []), ("loop", []), ("polynoise", [])], extracted=True)
 
 
 if __name__ == "__main__":

@@ -109,9 +109,9 @@ tck periods in the self-test (row selftest_bench) and M1's p-well left untied in
 layout (LVS).
 
 A whole `.ci/run` should take at most 100 CPU-minutes of ngspice analysis, the faults'
-reruns included; it prints its total. The sign-off run of commit 1a98ff2 printed 55.6
-CPU-minutes on this project's 8-core machine, four ngspice runs at a time, and the
-fresh-clone CI run of commit d0d7462 on the same kind of machine printed 46.5. The run
+reruns included; it prints its total. The fresh-clone CI run of commit 3363458 printed
+52.8 CPU-minutes on this project's 8-core machine, two ngspice runs at a time, in 39
+minutes of wall time (55.6 in the sign-off run of 1a98ff2, four at a time). The run
 of commit 223496c printed 108.2 on a machine about 2.3 times slower, so the budget is met
 only on machines within about 1.8 times this one's speed. The design notes give each
 bench's share and how much the machine's own speed moves the total.
